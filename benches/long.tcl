@@ -22,26 +22,29 @@ proc long_bench {bench} {
     set base [dict create \
         pin_dbm [parameter pin_dbm -10] freq [parameter freq 2.45e9] \
         coil_q [parameter coil_q 10] pd 0 trim 8 match 0 \
-        cstore $long_store load vout pgood0 1 store cap \
+        cstore $long_store load vout pgood0 1 idle 0 \
         tstop $long_time average $long_window]
 
     dict set base match [match_search $header27 $base]
-    dict set base trim [trim::search $header27 $::env(SIGNOFF_NETLIST) \
-        [file join $::env(SIGNOFF_DIR) trim]]
-    puts "match code [dict get $base match], trim code [dict get $base trim]"
+    set levels [trim_levels]
+    dict set base trim [dict get $levels trim]
+    set rise [dict get $levels rise]
+    set centre [expr {([dict get $levels fall] + $::clamp_ratio * $rise) / 2}]
 
     switch -- $bench {
         long_rf_vout {
             set run [dict merge $base [dict create title "long rf_vout" \
-                vstart [dict get $::levels rf_vout]]]
-            set figures [chain_run $header $bench $run]
+                vstart [format %.4f $centre]]]
+            set figures [ladder_run chain $header $bench $run]
             check_state rf_vout $run $figures
+            puts "long_vstore_v = [format %.4f [spice::figure $figures vstore_avg]]"
             puts "long_vout_v = [format %.4f [spice::figure $figures vout_avg]]"
         }
         long_main {
             set run [dict merge $base [dict create title "long main" \
-                vstart 1.07 pgood0 0 cstore 220p tstop 20e-6]]
-            set figures [chain_run $header $bench $run]
+                vstart [format %.4f [expr {$rise - 0.03}]] pgood0 0 cstore 220p \
+                tstop 20e-6]]
+            set figures [ladder_run chain $header $bench $run]
             set vstore [spice::figure $figures vstore_end]
             if {[spice::figure $figures pgood_end] < $vstore / 2} {
                 error "long_main: PGOOD did not rise"
@@ -53,9 +56,9 @@ proc long_bench {bench} {
         }
         rf_step {
             set run [dict merge $base [dict create title "step to -5 dBm" \
-                pin_dbm -5 cstore 1n vstart [dict get $::levels rf_vout] \
+                pin_dbm -5 cstore 1n vstart [format %.4f $centre] \
                 tstop 10e-6 average 1e-6]]
-            set figures [chain_run $header $bench $run]
+            set figures [ladder_run chain $header $bench $run]
             puts "step_peak_v = [format %.4f [spice::figure $figures vstore_max]]"
             puts "step_end_v = [format %.4f [spice::figure $figures vstore_end]]"
         }

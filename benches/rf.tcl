@@ -1,5 +1,5 @@
 # ============================================================================
-# rf.tcl  Whole-chain RF benches of rivwake
+# rf.tcl  RF benches of rivwake at a held or free store
 # ============================================================================
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -11,25 +11,26 @@ foreach library {spice bracket search trim} {
 # Settings
 # ----------------------------------------------------------------------------
 
-# Inner nets and devices the state checks read
-set probe {
-    switch_gate  xdut.xswitch.gate
-    clamp_device n.xdut.xclamp.xmcl.nsg13_hv_nmos
-    rect_mid     xdut.xrect.mid
+# Instance paths of the two parts in each kind of deck
+set parts {
+    chain {rf xdut.xrf core xdut.xcore}
+    front {rf xfe}
+    rest  {core xrest}
 }
 
-# Typed levels: each run starts 0.1 V either side
-set levels {
-    rf_vout  1.08
-    rf_clamp 1.18
-    main     1.08
-    rf_low   {-14 0.85 -18 0.65}
-}
-set offset       0.1
-set run_time     1.0e-6
-set search_time  0.15e-6
-set search_level 1.1
-set idle_limit   100e-9
+set offset        0.1
+set run_time      1.0e-6
+set narrow_time   0.6e-6
+set rest_step     10e-9
+set search_time   0.15e-6
+set search_level  1.1
+set idle_limit    100e-9
+set clamp_ratio   1.091
+set vout_limit    1.0
+
+# Held points of the bracket in progress, and those that run the full time
+set held_points [dict create]
+set full_points {}
 
 # Solver settings tried in turn for the operating point
 set op_ladder {
@@ -52,8 +53,25 @@ proc parameter {name {default ""}} {
     return $default
 }
 
+# Path of a net or device inside one part of a deck
+proc inner {kind part path} {
+    set parts [dict get $::parts $kind]
+    if {![dict exists $parts $part]} {
+        error "rf: a $kind deck holds no $part part"
+    }
+    return [dict get $parts $part].$path
+}
+
+proc probe {kind name} {
+    switch -- $name {
+        switch_gate  { inner $kind core xswitch.gate }
+        clamp_device { return n.[inner $kind core xclamp.xmcl.nsg13_hv_nmos] }
+        default      { error "rf: unknown probe '$name'" }
+    }
+}
+
 # ----------------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------------
 
 proc tie {pin level} {
@@ -63,30 +81,24 @@ proc tie {pin level} {
     return "rtie_$pin $pin 0 1k"
 }
 
-# One whole-chain run. VSTORE is either held by a source, whose current is the
-# store's net charging current, or left free on a capacitor.
-proc chain_deck {header run} {
-    global root probe
-    set op_options [lindex $::op_ladder 0]
-    dict with run {}
-    set lines [list "* rivwake whole chain, $title" $header]
-
+proc deck_head {header title options} {
+    set lines [list "* rivwake $title" $header]
     # The operating point with the forced state often fails at the default
     # gmin, and ngspice's fallback ignores .ic. rshunt of 1e15 Ohm leaks 1 fA
     # a node and 1e12 Ohm 1 pA, as much as the default gmin.
-    lappend lines ".option $op_options"
+    lappend lines ".option $options"
     lappend lines ".include $::env(SIGNOFF_NETLIST)"
     foreach level {rect detector clamp rivwake} {
-        set path [file join $root spice $level.spice]
-        if {[file exists $path]} {
-            lappend lines ".include $path"
-        }
+        lappend lines ".include [file join $::root spice $level.spice]"
     }
+    return $lines
+}
 
-    # balanced source: two 25 Ohm halves in antiphase about ground, board
-    # DC blocks and pad capacitance
+# Balanced source: two 25 Ohm halves in antiphase about ground, board DC
+# blocks and pad capacitance
+proc source_lines {pin_dbm freq} {
     set amplitude [expr {sqrt(8 * 50 * 1e-3 * pow(10, $pin_dbm / 10.0)) / 2}]
-    lappend lines \
+    list \
         "vsrcp srcp 0 dc 0 sin(0 $amplitude $freq)" \
         "vsrcn srcn 0 dc 0 sin(0 [expr {-$amplitude}] $freq)" \
         "rsrcp srcp blkp 25" \
@@ -95,80 +107,157 @@ proc chain_deck {header run} {
         "cblkn blkn rfn 10p" \
         "xpadp rfp 0 cparasitic C=80f" \
         "xpadn rfn 0 cparasitic C=80f"
+}
 
-    lappend lines "xdut rfp rfn vstore vout pgood pd trim0 trim1 trim2 trim3\
-        match0 match1 match2 0 rivwake coil_q=$coil_q"
-    foreach bit {0 1 2} {
-        lappend lines [tie match$bit [expr {($match >> $bit) & 1}]]
+proc static_ties {run kind} {
+    dict with run {}
+    set lines {}
+    if {$kind ne "rest"} {
+        foreach bit {0 1 2} {
+            lappend lines [tie match$bit [expr {($match >> $bit) & 1}]]
+        }
     }
-    foreach bit {0 1 2 3} {
-        lappend lines [tie trim$bit [expr {($trim >> $bit) & 1}]]
+    if {$kind ne "front"} {
+        foreach bit {0 1 2 3} {
+            lappend lines [tie trim$bit [expr {($trim >> $bit) & 1}]]
+        }
+        lappend lines [tie pd $pd]
     }
-    lappend lines [tie pd $pd]
+    return $lines
+}
 
-    if {$store eq "hold"} {
-        lappend lines "vhold vstore 0 dc $vstart"
-    } else {
-        lappend lines "cstore vstore 0 $cstore"
-    }
+proc load_lines {load} {
     switch -- $load {
-        vout { lappend lines "rload vout 0 100k" "cload vout 0 20p" }
-        low  { lappend lines "rload vstore 0 10meg" }
-        none {}
+        vout    { list "rload vout 0 100k" "cload vout 0 20p" }
+        low     { list "rload vstore 0 10meg" }
+        none    { list }
         default { error "rf: unknown load '$load'" }
     }
+}
 
-    set pgood_level [expr {$pgood0 ? $vstart : 0}]
-    set gate_level  [expr {$pgood0 && !$pd ? 0 : $vstart}]
-    # The board DC blocks charge over microseconds from the rectifier's small
-    # net current, so the RF nodes and the stage nodes start near their
-    # settled DC levels, which scale with VSTORE.
+# The board DC blocks charge over microseconds from the rectifier's small
+# net current, so the RF nodes and the stage nodes start near their settled
+# DC levels, which scale with VSTORE.
+proc rf_start {kind vstart} {
     set rf_level    [format %.4f [expr {0.272 * $vstart}]]
     set stage_level [format %.4f [expr {0.75 * $vstart}]]
-    lappend lines ".ic v(vstore)=$vstart v(pgood)=$pgood_level\
-        v([dict get $probe switch_gate])=$gate_level\
-        v([dict get $probe rect_mid])=[expr {$vstart / 2.0}]\
-        v(rfp)=$rf_level v(rfn)=$rf_level\
-        v(xdut.rfpi)=$rf_level v(xdut.rfni)=$rf_level\
-        v(xdut.xrect.inp2)=$stage_level v(xdut.xrect.inn2)=$stage_level"
+    set nodes [list "v(rfp)=$rf_level" "v(rfn)=$rf_level"]
+    foreach {path level} [list rfpi $rf_level rfni $rf_level \
+            xrect.inp2 $stage_level xrect.inn2 $stage_level \
+            xrect.mid [expr {$vstart / 2.0}]] {
+        lappend nodes "v([inner $kind rf $path])=$level"
+    }
+    return $nodes
+}
 
-    # 50 points a cycle; 25 read the rectified current 3% low
-    set maxstep [expr {1.0 / ($freq * 50)}]
-    set window  [expr {[info exists average] ? $tstop - $average : $tstop / 2}]
-    # A long run's last time point can fall a rounding error short of tstop
-    set end [expr {[info exists average] ? $tstop - $maxstep : $tstop}]
-    set saved "v(vstore) v(vout) v(pgood) v([dict get $probe switch_gate])\
-        @[dict get $probe clamp_device]\[ids\]"
-    if {$store eq "hold"} {
-        append saved " i(vhold)"
+# PGOOD and the switch gate forced into the run's intended state. Bias-good
+# starts high, since a held level is one the store reaches after start-up;
+# without it the operating point below about 0.8 V finds no solution.
+proc core_start {kind run} {
+    dict with run {}
+    set pgood_level [expr {$pgood0 ? $vstart : 0}]
+    set gate_level  [expr {$pgood0 && !$pd ? 0 : $vstart}]
+    list "v(pgood)=$pgood_level" "v([probe $kind switch_gate])=$gate_level" \
+        "v([inner $kind core bgood])=$vstart"
+}
+
+proc measures {names} {
+    set lines {}
+    foreach {name measure} $names {
+        lappend lines "meas tran $name $measure" "echo \"@@ $name \$&$name\""
     }
-    lappend lines ".control" "save $saved" "tran $maxstep $tstop 0 $maxstep"
-    set gate v([dict get $probe switch_gate])
-    set measures [list \
-        "meas tran vout_avg avg v(vout) from=$window to=$tstop" \
-        "meas tran vstore_avg avg v(vstore) from=$window to=$tstop" \
-        "meas tran vstore_end find v(vstore) at=$end" \
-        "meas tran vstore_max max v(vstore)" \
-        "meas tran vout_end find v(vout) at=$end" \
-        "meas tran pgood_min min v(pgood)" \
-        "meas tran pgood_max max v(pgood)" \
-        "meas tran pgood_end find v(pgood) at=$end" \
-        "meas tran gate_min min $gate" \
-        "meas tran gate_max max $gate" \
-        "meas tran gate_end find $gate at=$end" \
-        "meas tran clamp_max max @[dict get $probe clamp_device]\[ids\] from=$window to=$tstop" \
-        "meas tran clamp_min min @[dict get $probe clamp_device]\[ids\] from=$window to=$tstop"]
-    if {$store eq "hold"} {
-        lappend measures "meas tran inet avg i(vhold) from=$window to=$tstop"
-    }
-    if {[info exists op_only]} {
-        set measures {}
-    }
-    foreach measure $measures {
-        lappend lines $measure "echo \"@@ [lindex $measure 2] \$&[lindex $measure 2]\""
+    return $lines
+}
+
+proc core_measures {kind window tstop} {
+    set gate v([probe $kind switch_gate])
+    set clamp @[probe $kind clamp_device]\[ids\]
+    list \
+        vout_avg   "avg v(vout) from=$window to=$tstop" \
+        pgood_min  "min v(pgood)" \
+        pgood_max  "max v(pgood)" \
+        gate_min   "min $gate" \
+        gate_max   "max $gate" \
+        clamp_max  "max $clamp from=$window to=$tstop" \
+        clamp_min  "min $clamp from=$window to=$tstop"
+}
+
+# 50 points a carrier cycle; 25 read the rectified current 3% low
+proc carrier_step {freq} {
+    expr {1.0 / ($freq * 50)}
+}
+
+# Front end alone at a held VSTORE: its current is the rectifier's charge
+proc front_deck {header run} {
+    dict with run {}
+    set lines [deck_head $header "front end, $title" $op_options]
+    lappend lines {*}[source_lines $pin_dbm $freq]
+    lappend lines "xfe rfp rfn vstore match0 match1 match2 0 rivwake_rf coil_q=$coil_q"
+    lappend lines {*}[static_ties $run front]
+    lappend lines "vhold vstore 0 dc $vstart"
+    lappend lines ".ic [join [rf_start front $vstart]]"
+    set step [carrier_step $freq]
+    lappend lines ".control" "save i(vhold)" "tran $step $tstop 0 $step"
+    if {![info exists op_only]} {
+        lappend lines {*}[measures [list inet "avg i(vhold) from=[expr {$tstop / 2}] to=$tstop"]]
     }
     lappend lines ".endc" ".end"
-    return [join $lines \n]
+    join $lines \n
+}
+
+# Rest of the macro at the same held VSTORE, without a carrier
+proc rest_deck {header run} {
+    dict with run {}
+    set lines [deck_head $header "core, $title" $op_options]
+    lappend lines "xrest vstore vout pgood pd trim0 trim1 trim2 trim3 0 rivwake_core"
+    lappend lines {*}[static_ties $run rest]
+    lappend lines {*}[load_lines $load]
+    lappend lines "vhold vstore 0 dc $vstart"
+    lappend lines ".ic [join [core_start rest $run]]"
+    set window [expr {$tstop / 2}]
+    lappend lines ".control" \
+        "save i(vhold) v(vout) v(pgood) v([probe rest switch_gate]) @[probe rest clamp_device]\[ids\]" \
+        "tran $::rest_step $tstop 0 $::rest_step"
+    if {![info exists op_only]} {
+        lappend lines {*}[measures [list inet "avg i(vhold) from=$window to=$tstop"]]
+        lappend lines {*}[measures [core_measures rest $window $tstop]]
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
+}
+
+# Whole chain on a free store, for runs whose VSTORE moves
+proc chain_deck {header run} {
+    dict with run {}
+    set lines [deck_head $header "whole chain, $title" $op_options]
+    lappend lines {*}[source_lines $pin_dbm $freq]
+    lappend lines "xdut rfp rfn vstore vout pgood pd trim0 trim1 trim2 trim3\
+        match0 match1 match2 0 rivwake coil_q=$coil_q"
+    lappend lines {*}[static_ties $run chain]
+    lappend lines "cstore vstore 0 $cstore"
+    lappend lines {*}[load_lines $load]
+    lappend lines ".ic v(vstore)=$vstart [join [core_start chain $run]]\
+        [join [rf_start chain $vstart]]"
+
+    set step   [carrier_step $freq]
+    set window [expr {[info exists average] ? $tstop - $average : $tstop / 2}]
+    # A long run's last time point can fall a rounding error short of tstop
+    set end [expr {[info exists average] ? $tstop - $step : $tstop}]
+    lappend lines ".control" \
+        "save v(vstore) v(vout) v(pgood) v([probe chain switch_gate]) @[probe chain clamp_device]\[ids\]" \
+        "tran $step $tstop 0 $step"
+    if {![info exists op_only]} {
+        lappend lines {*}[measures [list \
+            vstore_avg "avg v(vstore) from=$window to=$tstop" \
+            vstore_end "find v(vstore) at=$end" \
+            vstore_max "max v(vstore)" \
+            vout_end   "find v(vout) at=$end" \
+            pgood_end  "find v(pgood) at=$end" \
+            gate_end   "find v([probe chain switch_gate]) at=$end"]]
+        lappend lines {*}[measures [core_measures chain $window $tstop]]
+    }
+    lappend lines ".endc" ".end"
+    join $lines \n
 }
 
 proc op_failed {dir name} {
@@ -181,15 +270,17 @@ proc op_failed {dir name} {
 # The fallback transient operating point drops every .ic, so a run that used
 # it would not start in its intended state. A run of four time steps finds
 # settings whose operating point converges before the full run.
-proc chain_run {header name run} {
+proc ladder_run {kind header name run} {
     set dir $::env(SIGNOFF_DIR)
+    set trial_stop [expr {$kind eq "rest" ? 4 * $::rest_step
+        : 4 * [carrier_step [dict get $run freq]]}]
     foreach options $::op_ladder {
         set trial [dict merge $run [dict create op_options $options op_only 1 \
-            tstop [expr {4.0 / (50 * [dict get $run freq])}]]]
-        spice::run $dir ${name}_op [chain_deck $header $trial]
+            tstop $trial_stop]]
+        spice::run $dir ${name}_op [${kind}_deck $header $trial]
         if {![op_failed $dir ${name}_op]} {
             set full [dict merge $run [dict create op_options $options]]
-            set figures [spice::run $dir $name [chain_deck $header $full]]
+            set figures [spice::run $dir $name [${kind}_deck $header $full]]
             if {[op_failed $dir $name]} {
                 break
             }
@@ -204,13 +295,11 @@ proc chain_run {header name run} {
 # ----------------------------------------------------------------------------
 
 # Match code: most rectified current at -10 dBm and 2.45 GHz with VSTORE held
-# at 1.1 V and PD high, whatever the power and frequency of the bench
+# at 1.1 V, whatever the power and frequency of the bench
 proc match_current {header base code} {
     set run [dict merge $base [dict create title "match code $code" match $code \
-        pin_dbm -10 freq 2.45e9 \
-        pd 1 pgood0 0 load none store hold vstart $::search_level tstop $::search_time]]
-    set figures [chain_run $header match_$code $run]
-    spice::figure $figures inet
+        pin_dbm -10 freq 2.45e9 vstart $::search_level tstop $::search_time]]
+    spice::figure [ladder_run front $header match_$code $run] inet
 }
 
 proc match_search {header base} {
@@ -219,8 +308,24 @@ proc match_search {header base} {
     return $code
 }
 
+# Trim code at 27 C, then the rising and falling thresholds of that code at
+# the corner's temperature, which place every bracket in its state
+proc trim_levels {} {
+    set netlist $::env(SIGNOFF_NETLIST)
+    set dir [file join $::env(SIGNOFF_DIR) trim]
+    set code [trim::search [spice::header $::env(SIGNOFF_HEADER) 27] $netlist $dir]
+    set figures [trim::simulate $dir thresholds \
+        [trim::deck [spice::header $::env(SIGNOFF_HEADER)] $netlist] \
+        [list trim::control $code both]]
+    set rise [spice::figure $figures rise_v]
+    set fall [spice::figure $figures fall_v]
+    puts "trim code $code: PGOOD rises at [format %.4f $rise] V and falls at\
+        [format %.4f $fall] V, clamp near [format %.3f [expr {$::clamp_ratio * $rise}]] V"
+    dict create trim $code rise $rise fall $fall
+}
+
 # ----------------------------------------------------------------------------
-# Bracket
+# Held points
 # ----------------------------------------------------------------------------
 
 # A run that leaves its intended state gives no figure
@@ -250,37 +355,116 @@ proc check_state {bench run figures} {
     if {$clamp == 0 && [spice::figure $figures clamp_min] == 0} {
         error "$title: the clamp current probe read nothing"
     }
-    if {$bench ne "rf_clamp"} {
-        if {$clamp > $::idle_limit} {
-            error "$title: the clamp drew [format %.3g $clamp] A where it should idle"
+    if {$idle && $clamp > $::idle_limit} {
+        error "$title: the clamp drew [format %.3g $clamp] A where it should idle"
+    }
+}
+
+# Both parts at one held VSTORE; the net current is their sum, positive
+# where the store would charge
+proc point_run {bench base vstore tstop} {
+    set run [dict merge $base [dict create title "$bench at $vstore V" \
+        vstart $vstore tstop $tstop]]
+    dict set run idle [expr {[dict get $base idle] && $vstore <= [dict get $base idle_below]}]
+    # PGOOD follows the level where a row lets it, as a store charging from
+    # below would have it
+    if {[dict exists $base pgood_above]} {
+        dict set run pgood0 [expr {$vstore > [dict get $base pgood_above]}]
+    }
+    return $run
+}
+
+# The starts, the limit point and every outward step run the full 1 us.
+# Points that narrow a pair run 0.6 us, which reads the rectified current
+# within 0.3% of a 1.5 us run (design note 1.1).
+proc held_point {bench header base vstore} {
+    set name [format "%s_%05d" $bench [expr {round($vstore * 1e4)}]]
+    set levels [lsort -real [dict keys $::held_points]]
+    set inside [expr {[llength $levels] >= 2 && $vstore > [lindex $levels 0]
+        && $vstore < [lindex $levels end] && $vstore ni $::full_points}]
+    set run [point_run $bench $base $vstore \
+        [expr {$inside ? $::narrow_time : $::run_time}]]
+    set front [ladder_run front $header ${name}_front $run]
+    set rest  [ladder_run rest $header ${name}_rest $run]
+    check_state $bench $run $rest
+    set inet [expr {[spice::figure $front inet] + [spice::figure $rest inet]}]
+    dict set ::held_points $vstore [dict merge $rest [dict create inet $inet \
+        rectifier [spice::figure $front inet]]]
+    puts "$bench: [format %.4f $vstore] V, rectifier\
+        [format %+.3f [expr {[spice::figure $front inet] * 1e6}]] uA, core\
+        [format %+.3f [expr {[spice::figure $rest inet] * 1e6}]] uA, net\
+        [format %+.3f [expr {$inet * 1e6}]] uA"
+    return $inet
+}
+
+# Core current alone at a VSTORE, for guesses between held points
+proc core_current {bench header base vstore} {
+    set name [format "%s_guess_%05d" $bench [expr {round($vstore * 1e4)}]]
+    set run [point_run $bench [dict merge $base {idle 0}] $vstore $::run_time]
+    spice::figure [ladder_run rest $header $name $run] inet
+}
+
+# Guess of the level inside a held pair. The rectifier's current is smooth
+# and is taken linearly between the pair, while the core's, which bends
+# sharply where the clamp starts, is simulated at each step of a bisection.
+# Core runs take about a second, a front-end run about 16.
+proc guess {bench header base low high} {
+    set rectifier_low  [dict get $::held_points $low rectifier]
+    set rectifier_high [dict get $::held_points $high rectifier]
+    set below $low
+    set above $high
+    for {set step 0} {$step < 7} {incr step} {
+        set middle [format %.5f [expr {($below + $above) / 2.0}]]
+        set rectifier [expr {$rectifier_low + ($rectifier_high - $rectifier_low)
+            * ($middle - $low) / ($high - $low)}]
+        if {$rectifier + [core_current $bench $header $base $middle] > 0} {
+            set below $middle
+        } else {
+            set above $middle
         }
     }
+    expr {($below + $above) / 2.0}
 }
 
-proc bracket_runs {bench header base side level} {
-    set results {}
-    foreach name {low high} sign {-1 1} {
-        set vstart [expr {$level + $sign * $::offset}]
-        set run [dict merge $base [dict create title "$bench $name start" \
-            vstart $vstart store hold tstop $::run_time]]
-        set figures [chain_run $header ${bench}_$name $run]
+# Steady level from both starts and the row's limit point, narrowed to the
+# bracket width; returns the figures of the held point at the failing end
+proc level {bench header base side centre limit} {
+    set ::held_points [dict create]
+    set starts [list [expr {$centre - $::offset}] [expr {$centre + $::offset}] $limit]
+    set starts [lmap level $starts {format %.4f $level}]
+    set ::full_points $starts
+    dict set base idle_below [lindex $starts 1]
+    lassign [bracket::narrow [list held_point $bench $header $base] $starts \
+        [list guess $bench $header $base]] low high
+    set limit [format %.4f $limit]
+    puts "$bench: net current [format %+.3f [expr {[dict get $::held_points $limit inet] * 1e6}]] uA\
+        at the limit point [format %.4f $limit] V; level between [format %.4f $low] and\
+        [format %.4f $high] V"
+    set end [bracket::failing_end $side $low $high]
+    dict merge [dict get $::held_points $end] [dict create vstore $end]
+}
+
+# VSTORE at which VOUT through the switch is the row's limit, from the core
+# alone. The switch's drop barely moves over a few mV, so two secant steps
+# from 1.0 V land within 0.1 mV.
+proc vout_limit_point {bench header base} {
+    set vstore $::vout_limit
+    for {set step 0} {$step < 3} {incr step} {
+        set run [dict merge $base [dict create title "$bench limit search" \
+            vstart [format %.5f $vstore] tstop $::run_time idle 0]]
+        set figures [ladder_run rest $header ${bench}_limit_$step $run]
         check_state $bench $run $figures
-        dict set results $name [dict merge $figures [dict create vstart $vstart]]
+        set vout [spice::figure $figures vout_avg]
+        if {abs($vout - $::vout_limit) < 1e-4} {
+            break
+        }
+        set vstore [expr {$vstore + $::vout_limit - $vout}]
     }
-    set low  [dict get $results low]
-    set high [dict get $results high]
-    set weight [bracket::weight $side \
-        [dict get $low vstart]  [spice::figure $low inet] \
-        [dict get $high vstart] [spice::figure $high inet]]
-    puts "$bench: net current [format %.3g [dict get $low inet]] A at\
-        [dict get $low vstart] V, [format %.3g [dict get $high inet]] A at\
-        [dict get $high vstart] V, weight [format %.3f $weight]"
-    return [list $weight $low $high]
-}
-
-proc between {bracket name} {
-    lassign $bracket weight low high
-    bracket::at $weight [spice::figure $low $name] [spice::figure $high $name]
+    if {abs($vout - $::vout_limit) >= 1e-4} {
+        error "$bench: VOUT stays [format %.4f $vout] V near the limit point"
+    }
+    puts "$bench: VOUT is [format %.4f $vout] V at VSTORE [format %.4f $vstore] V"
+    return $vstore
 }
 
 # ----------------------------------------------------------------------------
@@ -293,52 +477,41 @@ proc main_bench {bench} {
     set base [dict create \
         pin_dbm [parameter pin_dbm -10] freq [parameter freq 2.45e9] \
         coil_q [parameter coil_q 10] pd [parameter pd 0] trim 8 match 0 \
-        cstore 0 load none pgood0 0]
+        load none pgood0 0 idle 1 idle_below 0]
 
     # Every RF figure depends on the threshold or the clamp level through the
     # state it must hold, so every bench trims first.
     dict set base match [match_search $header27 $base]
-    dict set base trim [trim::search $header27 $::env(SIGNOFF_NETLIST) \
-        [file join $::env(SIGNOFF_DIR) trim]]
-    puts "trim code [dict get $base trim]"
+    set levels [trim_levels]
+    dict set base trim [dict get $levels trim]
+    set rise  [dict get $levels rise]
+    set fall  [dict get $levels fall]
+    set clamp [expr {$::clamp_ratio * $rise}]
 
     switch -- $bench {
-        rf_vout {
+        rf_vout - main {
             dict set base pd 0
-            dict set base pgood0 1
             dict set base load vout
-            set bracket [bracket_runs $bench $header $base min \
-                [dict get $::levels rf_vout]]
-            puts "vout_v = [format %.4f [between $bracket vout_avg]]"
+            if {$bench eq "main"} {
+                main_rise $header $base $rise
+            }
+            dict set base pgood0 1
+            set limit [vout_limit_point $bench $header $base]
+            set figures [level $bench $header $base min [expr {($fall + $clamp) / 2}] $limit]
+            puts "vout_v = [format %.4f [spice::figure $figures vout_avg]]"
         }
         rf_low {
             dict set base pd 0
             dict set base load low
-            set pin [dict get $base pin_dbm]
-            set levels [dict get $::levels rf_low]
-            if {![dict exists $levels [expr {int($pin)}]]} {
-                error "rf_low: no typed level for $pin dBm"
-            }
-            set bracket [bracket_runs $bench $header $base min \
-                [dict get $levels [expr {int($pin)}]]]
-            puts "vstore_v = [format %.4f [between $bracket vstore_avg]]"
+            dict set base pgood_above $rise
+            set figures [level $bench $header $base min [expr {($fall + $clamp) / 2}] 0.70]
+            puts "vstore_v = [format %.4f [dict get $figures vstore]]"
         }
         rf_clamp {
             dict set base pgood0 [expr {![dict get $base pd]}]
-            set bracket [bracket_runs $bench $header $base max \
-                [dict get $::levels rf_clamp]]
-            puts "vstore_v = [format %.4f [between $bracket vstore_avg]]"
-        }
-        main {
-            dict set base pd 0
-            dict set base load vout
-            main_rise $header $base
-            dict set base pgood0 1
-            set bracket [bracket_runs $bench $header $base min \
-                [dict get $::levels main]]
-            puts "vstore_v = [format %.4f [between $bracket vstore_avg]]"
-            puts "pgood_v = [format %.4f [between $bracket pgood_end]]"
-            puts "vout_v = [format %.4f [between $bracket vout_avg]]"
+            dict set base idle 0
+            set figures [level $bench $header $base max [expr {$clamp + 0.02}] 1.30]
+            puts "vstore_v = [format %.4f [dict get $figures vstore]]"
         }
         default {
             error "rf: unknown bench '$bench'"
@@ -348,12 +521,12 @@ proc main_bench {bench} {
 
 # main: from just below the rising threshold on a small store, PGOOD must
 # rise and the switch close within the run. On 220 pF VSTORE passes the
-# threshold within about 0.3 us, and stays above PGOOD's fall when the switch
+# threshold within about 0.5 us, and stays above PGOOD's fall when the switch
 # charges the 20 pF load.
-proc main_rise {header base} {
-    set run [dict merge $base [dict create title "main rise" store cap \
-        cstore 220p vstart 1.07 pgood0 0 tstop 3e-6]]
-    set figures [chain_run $header main_rise $run]
+proc main_rise {header base rise} {
+    set run [dict merge $base [dict create title "main rise" \
+        cstore 220p vstart [format %.4f [expr {$rise - 0.03}]] pgood0 0 tstop 2e-6]]
+    set figures [ladder_run chain $header main_rise $run]
     set vstore [spice::figure $figures vstore_end]
     if {[spice::figure $figures pgood_end] < $vstore / 2} {
         error "main: PGOOD did not rise within the run"
@@ -362,7 +535,7 @@ proc main_rise {header base} {
         error "main: the switch did not close within the run"
     }
     puts "main rise: PGOOD high, switch closed, VSTORE [format %.3f $vstore] V,\
-        VOUT [format %.3f [spice::figure $figures vout_end]] V at 3 us"
+        VOUT [format %.3f [spice::figure $figures vout_end]] V at 2 us"
 }
 
 # benches/long.tcl sources this file for its procedures alone

@@ -69,6 +69,44 @@ the device correctly, and a run whose clamp current is exactly zero gives no
 figure. At that corner the clamp sat low because rf_vout ran at trim code 8,
 so every RF bench now trims at 27 C first.
 
+1.8 Whole-chain held points too slow for CI
+-------------------------------------------
+
+The first held points ran the whole chain at 0.36 us of carrier per
+CPU-minute, because ngspice evaluated the detector's devices at every RF
+step. The RF benches took about 260 of the 312 CPU-minutes of a CI run. A
+held VSTORE is the only node that the front end (source, coils, bank,
+rectifier) shares with the core (detector, clamp, switch, ties and loads),
+so each held point now runs the two as separate decks at the same voltage
+and adds their currents. The front end runs 1 us of carrier in about 16 s,
+the core 1 us without a carrier in about 1 s. Free-store runs (main's rise
+phase, the long runs, the RF step) keep the whole chain.
+
+1.9 Bracket bounds that hid the margin
+--------------------------------------
+
+rf_clamp printed its high start of 1.28 V at every corner, and rf_vout the
+bound of its high start, because a pair of same-sign currents was turned
+into a bound. Each bracket now holds a point at the row's limit, steps
+outward by 0.1 V where every current has one sign, and narrows the pair
+that changes sign to 20 mV or less. The figure is the end of that pair on
+the row's failing side, so it moves with the design's margin. The first
+narrowing used the secant root of the net current, which crawled in 9 mV
+steps along the clamp's knee (rf_vout at tt stayed 61 mV wide after eight
+points). The guess between a pair now takes the rectifier's current
+linearly between the pair and bisects the core's current, which is cheap,
+so two front-end runs close the pair.
+
+1.10 Core operating point below 0.8 V
+-------------------------------------
+
+The core alone at a held 0.70 V (rf_low's limit point) found no operating
+point with PGOOD and the switch gate forced, in any of the six solver
+settings, as the whole chain had failed at 0.75 V before. With bias-good
+also forced high the operating point converges at the first setting. A
+held level is one the store reaches after start-up, so the reference is
+up there.
+
 2. Detector
 ===========
 

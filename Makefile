@@ -6,6 +6,7 @@ SHELL       := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 TCLSH       ?= tclsh
+PYTHON      ?= python3
 XSCHEM      ?= xschem
 CONFIG      := signoff/rivwake.toml
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -59,6 +60,7 @@ test: build unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 signoff: build
 	@status=0; for config in $(CONFIGS); do \

@@ -404,19 +404,46 @@ proc core_current {bench header base vstore} {
     spice::figure [ladder_run rest $header $name $run] inet
 }
 
+# Rectifier current at a VSTORE, by a parabola through the pair and the
+# held point nearest to it, or by the line through the pair alone
+proc rectifier_between {low high vstore} {
+    set others [lsearch -all -inline -not -exact [lsort -real [dict keys $::held_points]] $low]
+    set others [lsearch -all -inline -not -exact $others $high]
+    set nearest ""
+    foreach level $others {
+        set distance [expr {min(abs($level - $low), abs($level - $high))}]
+        if {$nearest eq "" || $distance < $best} {
+            set nearest $level
+            set best $distance
+        }
+    }
+    set levels [list $low $high]
+    if {$nearest ne ""} {
+        lappend levels $nearest
+    }
+    set sum 0.0
+    foreach level $levels {
+        set weight 1.0
+        foreach other $levels {
+            if {$other != $level} {
+                set weight [expr {$weight * ($vstore - $other) / ($level - $other)}]
+            }
+        }
+        set sum [expr {$sum + $weight * [dict get $::held_points $level rectifier]}]
+    }
+    return $sum
+}
+
 # Guess of the level inside a held pair. The rectifier's current is smooth
-# and is taken linearly between the pair, while the core's, which bends
+# and is interpolated between held points, while the core's, which bends
 # sharply where the clamp starts, is simulated at each step of a bisection.
 # Core runs take about a second, a front-end run about 16.
 proc guess {bench header base low high} {
-    set rectifier_low  [dict get $::held_points $low rectifier]
-    set rectifier_high [dict get $::held_points $high rectifier]
     set below $low
     set above $high
     for {set step 0} {$step < 7} {incr step} {
         set middle [format %.5f [expr {($below + $above) / 2.0}]]
-        set rectifier [expr {$rectifier_low + ($rectifier_high - $rectifier_low)
-            * ($middle - $low) / ($high - $low)}]
+        set rectifier [rectifier_between $low $high $middle]
         if {$rectifier + [core_current $bench $header $base $middle] > 0} {
             set below $middle
         } else {

@@ -142,4 +142,19 @@ test rf-4.5 {PGOOD follows the level above the rising threshold where the row le
         [dict get [point_run rf_low [dict remove $base pgood_above] 1.15 1e-6] pgood0]
 } -result {0 1 0}
 
+test rf-4.6 {the rectifier current between held points follows their curvature} -body {
+    # points of 4 - 3 (V - 1)^2 uA
+    set ::held_points [dict create]
+    foreach vstore {0.7 0.9 1.1} {
+        dict set ::held_points $vstore rectifier [expr {(4 - 3 * pow($vstore - 1, 2)) * 1e-6}]
+    }
+    list [format %.3f [expr {[rectifier_between 0.9 1.1 1.0] * 1e6}]] \
+        [format %.3f [expr {[rectifier_between 1.1 0.9 0.95] * 1e6}]]
+} -result {4.000 3.993}
+
+test rf-4.7 {a pair alone is taken as a line} -body {
+    set ::held_points [dict create 0.9 {rectifier 2e-6} 1.1 {rectifier -2e-6}]
+    format %.3f [expr {[rectifier_between 0.9 1.1 1.05] * 1e6}]
+} -result -1.000
+
 cleanupTests

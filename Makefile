@@ -15,9 +15,11 @@ NETLISTS    := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 COIL_MODEL  := build/coil/coil.spice
 
 LONG        := signoff/runs/long.toml
+CROSSINGS   := signoff/runs/crossings.toml
+CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
 .PHONY: all build netlists coil main test unit signoff clean \
-        long-rf-vout long-main rf-step
+        long-rf-vout long-main rf-step crossings
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -78,6 +80,17 @@ long-main: build
 
 rf-step: build
 	signoff sim $(LONG) rf_step --corner tt
+
+# Each block's shortest bench at the crossed corners, then the supply and
+# power-down rows at ff, 70 C and VSTORE = 1.0 V. Both runs go ahead when
+# the first misses a row, so that every figure is printed.
+crossings: build
+	@status=0; \
+	signoff sim $(CROSSINGS) match rect thr stab wake iq switch \
+	    --corner $(CROSSED) -j 2 --out build/signoff/crossings || status=1; \
+	signoff sim $(CROSSINGS) iq switch \
+	    --corner fast_hot_low -j 2 --out build/signoff/crossings_low || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

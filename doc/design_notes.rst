@@ -256,3 +256,41 @@ in one of these snaps. Without the replica the cold start integrates, with
 PGOOD rising at 1.114 V and a peak of 1.260 V, but the surge, stability and
 offset rows have not been rerun without it. The cold-start rows stay open.
 
+4. Load switch and wake
+=======================
+
+4.1 Power-down leakage of lv logic
+----------------------------------
+
+The first load switch built its PD inverter, NAND and keeper from lv devices.
+With PD high at ff and 70 C it drew 2.14 nA at VSTORE = 1.15 V, and 9.6 nA
+with PD low and PGOOD low. At that corner an off lv nMOS passes 3 to 7 nA
+per um of width whatever its length, and the keeper's lv nMOS, held on by
+GATE, drew 1.65 nA of gate tunnelling current alone. Every nMOS and every
+pMOS of the NAND and PD inverter is now hv, and the two lv pMOS left in the
+keeper are 2 and 4 um long. The switch draws 0.195 nA with PD high at
+fast_hot and 1.15 V (``switch`` bench, schematic), and Ron is 1.648 kOhm at
+slow_cold and 1.0 V.
+
+4.2 Wake bench stopped in the precharge
+---------------------------------------
+
+At fast_hot the wake transient stopped with 'timestep too small' at 35 us,
+where bias-good switches with VSTORE near 0.42 V during the precharge. The
+same deck passed with a 0.5 or 0.2 us step limit, with a 400 us precharge or
+with an earlier stop time, so it was not a circuit failure. The case with
+PGOOD high before PD rose then stopped at slow_cold 3 ns into PD's rising
+edge, and a 0.05 us step limit stopped at the same point. The reference's
+nodes hold about 1 fC, a tenth of ngspice's default charge tolerance of
+10 fC, so the step control did not follow them into these fast events. With
+chgtol=1e-18, as in the detector's benches, every case at tt, slow_cold and
+fast_hot runs to its end.
+
+4.3 VOUT decay read as a leaking switch
+---------------------------------------
+
+The first check that VOUT stays off under PD took the VOUT peak from 5 us
+after PD rose. With PD high for only 10 us that read 0.093 V at tt, which is
+the tail of 1.19 V decaying through 100 kOhm and 20 pF, not a switch left
+on. The bench now checks that the switch's gate stays within 0.1 V of
+VSTORE from 1 us after PD rises, and that VOUT is below 0.1 V when PD falls.

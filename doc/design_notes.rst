@@ -266,8 +266,8 @@ The first load switch built its PD inverter, NAND and keeper from lv devices.
 With PD high at ff and 70 C it drew 2.14 nA at VSTORE = 1.15 V, and 9.6 nA
 with PD low and PGOOD low. At that corner an off lv nMOS passes 3 to 7 nA
 per um of width whatever its length, and the keeper's lv nMOS, held on by
-GATE, drew 1.65 nA of gate tunnelling current alone. Every nMOS and every
-pMOS of the NAND and PD inverter is now hv, and the two lv pMOS left in the
+GATE, drew 1.65 nA of gate tunnelling current alone. The PD inverter, the
+NAND and the keeper's nMOS are now hv, and the two lv pMOS left in the
 keeper are 2 and 4 um long. The switch draws 0.195 nA with PD high at
 fast_hot and 1.15 V (``switch`` bench, schematic), and Ron is 1.648 kOhm at
 slow_cold and 1.0 V.

@@ -7,10 +7,11 @@ E {}
 T {# ============================================================================
 # loadswitch.sch  PD and PGOOD gated hv PMOS load switch
 # ============================================================================} 0 -440 0 0 0.3 0.3 {}
-T {GATE = not (PGOOD and not PD). Every device that stays biased with PD high is
-hv or a long lv PMOS: at ff and 70 C an lv NMOS leaks about 5 nA/um off and an
-on lv gate tunnels about 1 nA, against the 5 nA that the switch may draw in
-power-down. The keeper holds GATE at VSTORE from about 0.3 V, below the hv logic.} 0 -360 0 0 0.22 0.22 {}
+T {GATE = not (PGOOD and not PD). Every device biased with PD high is hv or a long
+lv PMOS: at ff and 70 C an off lv NMOS leaks 3 to 7 nA/um at any length, and an
+lv NMOS of 0.3/2 held on tunnels 1.6 nA through its gate, against the 5 nA the
+switch may draw in power-down. The keeper holds GATE at VSTORE from about 0.3 V,
+below where the hv logic works.} 0 -360 0 0 0.22 0.22 {}
 T {PD inverter} 100 -250 0 0 0.25 0.25 {}
 T {NAND2} 420 -250 0 0 0.25 0.25 {}
 T {keeper} 820 -250 0 0 0.25 0.25 {}

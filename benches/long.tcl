@@ -33,8 +33,12 @@ proc long_bench {bench} {
 
     switch -- $bench {
         long_rf_vout {
+            # The clamp's amplifier runs on nA, so its gate needs tens of us
+            # to follow a store that charges into it. The run starts at the
+            # clamp's onset with every node at its operating point there,
+            # and the store then settles where the currents balance.
             set run [dict merge $base [dict create title "long rf_vout" \
-                vstart [format %.4f $centre]]]
+                vstart [format %.4f [expr {$::clamp_ratio * $rise}]]]]
             set figures [ladder_run chain $header $bench $run]
             check_state rf_vout $run $figures
             puts "long_vstore_v = [format %.4f [spice::figure $figures vstore_avg]]"

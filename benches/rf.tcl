@@ -26,6 +26,7 @@ set search_time   0.15e-6
 set search_level  1.1
 set idle_limit    100e-9
 set clamp_ratio   1.091
+set state_floor   0.5
 set vout_limit    1.0
 
 # Held points of the bracket in progress, and those that run the full time
@@ -378,6 +379,12 @@ proc point_run {bench base vstore tstop} {
 # Points that narrow a pair run 0.6 us, which reads the rectified current
 # within 0.3% of a 1.5 us run (design note 1.1).
 proc held_point {bench header base vstore} {
+    # Below about 0.5 V the static pins read low and the reference is not
+    # up, so no held point there is in any bench's state
+    if {$vstore < $::state_floor} {
+        error "$bench: the level lies below [format %.2f $::state_floor] V, where the\
+            core is out of its state"
+    }
     set name [format "%s_%05d" $bench [expr {round($vstore * 1e4)}]]
     set levels [lsort -real [dict keys $::held_points]]
     set inside [expr {[llength $levels] >= 2 && $vstore > [lindex $levels 0]
@@ -548,11 +555,11 @@ proc main_bench {bench} {
 
 # main: from just below the rising threshold on a small store, PGOOD must
 # rise and the switch close within the run. On 220 pF VSTORE passes the
-# threshold within about 0.5 us, and stays above PGOOD's fall when the switch
+# threshold within about 0.3 us, and stays above PGOOD's fall when the switch
 # charges the 20 pF load.
 proc main_rise {header base rise} {
     set run [dict merge $base [dict create title "main rise" \
-        cstore 220p vstart [format %.4f [expr {$rise - 0.03}]] pgood0 0 tstop 2e-6]]
+        cstore 220p vstart [format %.4f [expr {$rise - 0.015}]] pgood0 0 tstop 1.5e-6]]
     set figures [ladder_run chain $header main_rise $run]
     set vstore [spice::figure $figures vstore_end]
     if {[spice::figure $figures pgood_end] < $vstore / 2} {
@@ -562,7 +569,7 @@ proc main_rise {header base rise} {
         error "main: the switch did not close within the run"
     }
     puts "main rise: PGOOD high, switch closed, VSTORE [format %.3f $vstore] V,\
-        VOUT [format %.3f [spice::figure $figures vout_end]] V at 2 us"
+        VOUT [format %.3f [spice::figure $figures vout_end]] V at 1.5 us"
 }
 
 # benches/long.tcl sources this file for its procedures alone

@@ -142,6 +142,10 @@ test rf-4.5 {PGOOD follows the level above the rising threshold where the row le
         [dict get [point_run rf_low [dict remove $base pgood_above] 1.15 1e-6] pgood0]
 } -result {0 1 0}
 
+test rf-4.8 {a level below 0.5 V gives no figure} -setup use_fake_runs -cleanup use_real_runs -body {
+    held_point rf_low "* header" [dict merge $rf_off {idle_below 1.0}] 0.45
+} -returnCodes error -match glob -result {*below 0.50 V*}
+
 test rf-4.6 {the rectifier current between held points follows their curvature} -body {
     # points of 4 - 3 (V - 1)^2 uA
     set ::held_points [dict create]

@@ -25,8 +25,10 @@ rtie3     trim3    vstore   1k
 rpdhigh   pd       vstore   {1k + (1 - pdset) * 1e12}
 rpdlow    pd       0        {1k + pdset * 1e12}
 
-* store held by the source after a 10 us rise from 0 V
-vhold     vstore   0        pwl(0 0 10u {vstore})
+* store held by the source after a 20 us rise from 0 V
+* A 10 us rise stopped the reference with 'timestep too small' at ff 70 C
+* and 1.15 V; the currents are read after 2 ms, so the rise time is free.
+vhold     vstore   0        pwl(0 0 20u {vstore})
 
 * nA branches need a tighter current tolerance than the default 1 pA
 .option abstol=1e-14

@@ -146,12 +146,14 @@ N 1340 160 1340 100 {lab=VDUM}
 N 1340 100 1380 100 {lab=VDUM}
 C {devices/lab_wire.sym} 1340 160 0 0 {name=l20 sig_type=std_logic lab=VDUM}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MDUM w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {dummy gate, a copy of MIN} 1430 40 0 0 0.2 0.2 {}
-N 1420 70 1450 70 {lab=VSS}
-N 1450 70 1450 100 {lab=VSS}
-N 1450 100 1450 200 {lab=VSS}
+T {dummy, a copy of MIN with its channel on TL,
+so its gate charge matches the pair in both PD states} 1470 60 0 0 0.2 0.2 {}
 N 1420 100 1450 100 {lab=VSS}
-N 1420 130 1420 200 {lab=VSS}
+N 1450 100 1450 200 {lab=VSS}
+N 1420 40 1420 70 {lab=TL}
+C {devices/lab_pin.sym} 1420 40 0 1 {name=l100 sig_type=std_logic lab=TL}
+N 1420 130 1420 160 {lab=TL}
+C {devices/lab_pin.sym} 1420 160 0 1 {name=l101 sig_type=std_logic lab=TL}
 C {sg13g2_pr/rhigh.sym} 1550 -80 0 0 {name=RF w=0.5e-6 l=735u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {2 MOhm: the pair's charge reaches VREF
 through RF; a larger RF or CF slowed VREF} 1570 -140 0 0 0.2 0.2 {}
@@ -161,8 +163,8 @@ N 1550 -50 1550 -20 {lab=VREFC}
 N 1550 -20 1550 10 {lab=VREFC}
 N 1550 -20 1610 -20 {lab=VREFC}
 C {devices/lab_pin.sym} 1610 -20 0 1 {name=l22 sig_type=std_logic lab=VREFC}
-C {sg13g2_pr/cap_cmim.sym} 1550 40 0 0 {name=CF model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-T {0.1 pF} 1570 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 40 0 0 {name=CF model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+T {75 fF} 1570 60 0 0 0.2 0.2 {}
 N 1550 70 1550 200 {lab=VSS}
 N 1800 -200 2550 -200 {lab=VDDC}
 N 1800 260 2550 260 {lab=VSS}
@@ -271,9 +273,10 @@ N 2820 0 2820 110 {lab=O2}
 N 2820 0 2880 0 {lab=O2}
 N 2880 0 2930 0 {lab=O2}
 C {devices/lab_wire.sym} 2880 0 0 0 {name=l38 sig_type=std_logic lab=O2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -100 0 0 {name=MI1P w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2950 100 0 0 {name=MI1N w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {long: limits crowbar while O2 sits mid-rail} 2930 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -100 0 0 {name=MI1P w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 100 0 0 {name=MI1N w=0.6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1u long to limit crowbar while O2 sits mid-rail,
+nMOS wider for a low trip, so O2 swings less} 2930 -170 0 0 0.2 0.2 {}
 N 2970 -200 2970 -130 {lab=VDDC}
 N 2970 -100 3000 -100 {lab=VDDC}
 N 3000 -100 3000 -200 {lab=VDDC}

@@ -134,13 +134,11 @@ set mim_edge     40e-18
 set shorted      {T3 T2 T1}
 
 # tap loads outside the string
-# These are the loads the MIMs are sized for. The comparator now puts one
-# equal, smaller load on each tap (input pair or its dummy), so on a falling
-# 42 mV/us edge the taps lead VSTORE by 2 to 14 mV instead of lagging it;
-# resizing for the new load is still open.
+# The comparator loads TAP_RISE and TAP_FALL equally, with the input pair or
+# its dummy (22 fF at 27 C), two switches (7 fF) and the wires (6 fF).
 array set tap_load {
-    TAP_FALL   6e-15
-    TAP_RISE   186e-15
+    TAP_FALL   35e-15
+    TAP_RISE   35e-15
     TAP_CLAMP  3e-15
 }
 

@@ -174,6 +174,159 @@ The follower sinks only about 2 nA, so VREF was within 2% of its settled
 value only at 1.2 V at slow_cold and fast_hot. A larger VREF capacitor fixed
 slow_cold but not fast_hot. The row stays open.
 
+2.13 Comparator current in power-down
+-------------------------------------
+
+With PD high at fast_hot and 1.15 V the comparator and its logic drew 25 nA
+and its bias 17 nA, because lv gates stayed on VSTORE. The comparator's
+stages and logic now sit on VDDC behind an hv pMOS header whose gate is PD,
+and an hv nMOS holds PGOOD low. The PD inverter, the blanking RC, the tap
+select inverter and the header are hv, and the tap switches only connect
+taps. The iq deck at fast_hot and 1.15 V, run once with the comparator and
+once with the comparator left out, gave 91.9 and 91.2 nA with PD high
+(schematic), so the comparator's share is 0.7 nA. The rest of iq_pd belongs
+to the reference, the divider and the clamp.
+
+2.14 Comparator decision time
+-----------------------------
+
+The comparator's tail is a multiple of IBCMP, which the reference sets at
+2.1 nA at slow_cold, 5.9 nA at tt and about 30 nA at fast_hot. The falling
+case of pgfast (RF removed from a loaded 1 nF store, 42 mV/us, code 8) was
+run by hand with the comparator nodes probed, each attempt at slow_cold
+(schematic):
+
+* Tail of 28 IBCMP units, 8u/1u pair: PGOOD fell at 0.882 V, about 1.1 us
+  after TAP_FALL crossed VREF.
+* Same tail, 4u/2u pair and smaller loads on O1: 0.893 V, 0.9 us.
+* Tail of 64 units: 0.907 V and 0.49 us, but 2.5 uA at fast_hot (2.15).
+* 32 units over a 75 kOhm rhigh degeneration, which flattens the tail to
+  137 nA at slow_cold, 288 nA at tt and 765 nA at fast_hot: 0.912 V and
+  0.33 us with the first divider, 0.904 V and 0.42 us once the divider was
+  sized for the new tap loads (2.16).
+* First buffer 1 um long with a wider nMOS, so that O2 needs less swing:
+  0.906 V and 0.35 us.
+
+A larger second stage or a trip point nearer VDDC gave no gain, because the
+time goes into moving O1 by about 0.15 V on the few nA that a 2 to 6 mV
+overdrive steers. The 0.3 us target at slow_cold is missed with 0.35 us. The
+row pgood_fast_fall still holds at every corner because the whole budget of
+the row is met (2.16 and the pgfast figures in the hand-over table).
+
+2.15 VSTORE held at the threshold by a crowbar current
+------------------------------------------------------
+
+At fast_hot the bench's store, fed by 50 uA through 24 kOhm, settled at
+1.125 V instead of 1.2 V and PGOOD never rose. With the input within 3 mV
+of balance, O2 sat mid-rail and the first inverter drew about 2 uA, which
+the weak source turned into a drop that held the input at balance. A
+harvester is such a source. The first inverter is now 1 um long, and the
+same bench settles at 1.17 V with PGOOD high.
+
+2.16 Tap loads and the dummy
+----------------------------
+
+The first divider was sized for 186 fF on TAP_RISE and 6 fF on TAP_FALL.
+The new comparator loads each tap with one input pair gate or its dummy,
+two switches and wires. A dummy with source and drain on VSS measured 85 fF
+against 22 fF for the pair's gate at 27 C (a gate ramp run by hand), because
+the pair's source sits near 0.2 V. The dummy's channel is now on the tail
+node, which matches the pair in both PD states, and the divider is sized
+for 35 fF on each tap. With RF removed from a loaded 1 nF store, each tap
+at VSTORE = 1.0 V sits within these distances of its static level, referred
+to VSTORE (schematic, pgfast's falling case probed, negative is ahead of
+VSTORE):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAP_FALL (mV)
+     - TAP_RISE (mV)
+   * - tt
+     - -2.8
+     - -3.4
+   * - slow_cold
+     - -6.4
+     - -8.8
+   * - fast_hot
+     - 1.3
+     - 2.5
+
+At slow_cold the taps lead by more than 5 mV, because the wcs MIM and the
+wcs rhigh parasitic move apart. The lead makes PGOOD fall earlier on a
+falling edge and rise earlier on a rising one.
+
+2.17 VREF kicked by the comparator, continued
+---------------------------------------------
+
+A filter of rhigh and MIM now sits between VREF and the pair (2.12). It
+does not remove the charge that the pair moves, it only spreads it, and its
+capacitor loads VREF while the reference rises. The startup deck's 10 us ramp was run
+by hand with the final comparator and each filter, and the VSTORE at which
+VREF last left its 2% band was read as in the bench (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - slow_cold (V)
+     - fast_hot (V)
+   * - VREFC held by an ideal source (earlier comparator)
+     - 0.915
+     - 0.941
+   * - 2 fF, with 0, 2 or 10 MOhm
+     - 1.200
+     - 1.200
+   * - 0.5 MOhm, 0.1 pF
+     - 1.200
+     - 1.199
+   * - 1 MOhm, 55 fF
+     - 1.200
+     - 1.200
+   * - 2 MOhm, 55 fF
+     - 1.200
+     - 0.990
+   * - 2 MOhm, 75 fF
+     - 0.863
+     - 0.997
+   * - 2 MOhm, 0.1 pF
+     - 0.849
+     - 1.011
+   * - 3 MOhm, 75 fF
+     - 0.839
+     - 1.024
+   * - 3 MOhm, 0.1 pF
+     - 0.833
+     - 1.038
+   * - 4 MOhm, 0.12 pF
+     - 1.200
+     - 1.090
+
+A figure of 1.2 V means that PGOOD's rise at the top of the ramp kicked VREF
+out of its 2% band. The pair's gate charge is large while it carries the
+whole tail, and the follower sinks about 2 nA, so the 2 MOhm and 75 fF
+filter is a narrow optimum. In the startup bench ref_startup is met at
+every corner, with 0.999 V at fast_hot on the 10 us ramp. A reference that sinks more current would widen it.
+
+2.18 Release from power-down
+----------------------------
+
+With the old header-less comparator a stale input could latch PGOOD high
+when PD fell at 1.0 V. The tap select now stays on VSTORE, so VIN follows
+TAP_RISE through power-down, and an hv RC of 5 MOhm and 0.5 pF on the PD
+inverter's output keeps BLANK high for about 3 us after PD falls. BLANK
+holds PGOOD low through the hv nMOS and through the NOR gate. In pdfall,
+PGOOD stays below 2.4 mV for 100 us after PD falls at VSTORE = 1.0 V, after
+PD high for 10 us and for 10 ms, at every corner (schematic).
+
+2.19 iq stopped at fast_hot
+---------------------------
+
+The iq deck stopped with 'timestep too small' in the reference at 8.8 us of
+its 10 us supply rise, at fast_hot and 1.15 V. The rise now takes 20 us;
+the currents are still read between 2 and 4 ms.
+
 3. Clamp and load switch
 ========================
 

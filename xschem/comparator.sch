@@ -273,10 +273,10 @@ N 2820 0 2820 110 {lab=O2}
 N 2820 0 2880 0 {lab=O2}
 N 2880 0 2930 0 {lab=O2}
 C {devices/lab_wire.sym} 2880 0 0 0 {name=l38 sig_type=std_logic lab=O2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -100 0 0 {name=MI1P w=0.3u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2950 100 0 0 {name=MI1N w=0.6u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1u long to limit crowbar while O2 sits mid-rail,
-nMOS wider for a low trip, so O2 swings less} 2930 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -100 0 0 {name=MI1P w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 100 0 0 {name=MI1N w=0.3u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {4u long: limits crowbar while O2 sits mid-rail,
+and ngspice stalls on a shorter one at a slow crossing} 2930 -170 0 0 0.2 0.2 {}
 N 2970 -200 2970 -130 {lab=VDDC}
 N 2970 -100 3000 -100 {lab=VDDC}
 N 3000 -100 3000 -200 {lab=VDDC}

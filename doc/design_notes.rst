@@ -205,7 +205,8 @@ run by hand with the comparator nodes probed, each attempt at slow_cold
   0.33 us with the first divider, 0.904 V and 0.42 us once the divider was
   sized for the new tap loads (2.16).
 * First buffer 1 um long with a wider nMOS, so that O2 needs less swing:
-  0.906 V and 0.35 us.
+  0.906 V and 0.35 us. This buffer stalled ngspice in the trim search
+  (2.15), so it is back at 4 um.
 
 A larger second stage or a trip point nearer VDDC gave no gain, because the
 time goes into moving O1 by about 0.15 V on the few nA that a 2 to 6 mV
@@ -213,15 +214,21 @@ overdrive steers. The 0.3 us target at slow_cold is missed with 0.35 us. The
 row pgood_fast_fall still holds at every corner because the whole budget of
 the row is met (2.16 and the pgfast figures in the hand-over table).
 
-2.15 VSTORE held at the threshold by a crowbar current
-------------------------------------------------------
+2.15 First buffer of the comparator
+-----------------------------------
 
-At fast_hot the bench's store, fed by 50 uA through 24 kOhm, settled at
+At fast_hot the pgfast store, fed by 50 uA through 24 kOhm, settled at
 1.125 V instead of 1.2 V and PGOOD never rose. With the input within 3 mV
-of balance, O2 sat mid-rail and the first inverter drew about 2 uA, which
-the weak source turned into a drop that held the input at balance. A
-harvester is such a source. The first inverter is now 1 um long, and the
-same bench settles at 1.17 V with PGOOD high.
+of balance, O2 sat mid-rail and a 0.5 um first inverter drew about 2 uA,
+which the weak source turned into a drop that held the input at balance. A
+harvester is such a source. A 4 um inverter draws little there, and the same
+store settles at 1.17 V with PGOOD high.
+
+A 1 um inverter with a wider nMOS saved 3 mV of the fast fall at slow_cold
+(2.14), but 15 of 20 threshold samples at slow_cold and 3 of 20 at fast_hot
+then stopped with 'timestep too small' at the slow crossing of the rise,
+at every maximum step of the retry. The 4 um inverter runs the same failing
+searches through (sample 2 at both corners, run by hand).
 
 2.16 Tap loads and the dummy
 ----------------------------

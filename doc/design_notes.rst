@@ -228,7 +228,11 @@ A 1 um inverter with a wider nMOS saved 3 mV of the fast fall at slow_cold
 (2.14), but 15 of 20 threshold samples at slow_cold and 3 of 20 at fast_hot
 then stopped with 'timestep too small' at the slow crossing of the rise,
 at every maximum step of the retry. The 4 um inverter runs the same failing
-searches through (sample 2 at both corners, run by hand).
+searches through (sample 2 at both corners, run by hand). So does the 1 um
+inverter once the trim deck sets ngspice's charge tolerance to 1e-18 C, as
+the startup, pdfall and pgfast decks already did, because the reference's
+nodes hold about 1 fC. The trim deck now sets it, and the 4 um inverter is
+kept for its smaller crowbar current.
 
 2.16 Tap loads and the dummy
 ----------------------------

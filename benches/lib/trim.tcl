@@ -39,11 +39,12 @@ proc trim::deck {header netlist} {
         error "trim: no netlist '$netlist'"
     }
     set lines [list "* rivwake detector, slow VSTORE ramps" $header]
-    # The reference runs on a few nA, and the default 1 pA tolerance stops
-    # the run with 'timestep too small' where PGOOD switches. For the same
-    # reason the source is 0.1 Ohm, since 10 Ohm into the 1 nF store stalled
-    # ngspice in a quarter of the mismatch runs.
-    lappend lines ".option abstol=1e-14"
+    # The reference runs on a few nA and its nodes hold about 1 fC, so the
+    # default current and charge tolerances stop the run with 'timestep too
+    # small' where PGOOD switches. For the same reason the source is 0.1 Ohm,
+    # since 10 Ohm into the 1 nF store stalled ngspice in a quarter of the
+    # mismatch runs.
+    lappend lines ".option abstol=1e-14 chgtol=1e-18"
     lappend lines ".include $netlist" ".include [file join $root spice detector.spice]"
     lappend lines \
         ".param code=8" \

@@ -70,7 +70,7 @@ N 420 0 420 70 {lab=BLANK}
 N 420 0 520 0 {lab=BLANK}
 C {devices/lab_pin.sym} 520 0 0 1 {name=l6 sig_type=std_logic lab=BLANK}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=MHDR w=2u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {header, 2u: under 20 mV at 0.4 uA at ss 0 C} 630 -170 0 0 0.2 0.2 {}
+T {header, 2u: drops 6 mV at ss 0 C and 1.1 V} 630 -170 0 0 0.2 0.2 {}
 N 620 -200 620 -130 {lab=VSTORE}
 N 620 -100 650 -100 {lab=VSTORE}
 N 650 -100 650 -200 {lab=VSTORE}

@@ -30,8 +30,8 @@ rpdlow    pd       0        {1k + pdset * 1e12}
 * and 1.15 V; the currents are read after 2 ms, so the rise time is free.
 vhold     vstore   0        pwl(0 0 20u {vstore})
 
-* nA branches need a tighter current tolerance than the default 1 pA
-.option abstol=1e-14
+* nA branches and fC nodes need tighter tolerances than the defaults
+.option abstol=1e-14 chgtol=1e-18
 
 .control
 save v(vstore) i(vhold) v(pgood) v(bgood)

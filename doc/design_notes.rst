@@ -298,9 +298,12 @@ VREF last left its 2% band was read as in the bench (schematic):
    * - 2 MOhm, 55 fF
      - 1.200
      - 0.990
+   * - 2 MOhm, 64 fF
+     - 0.869
+     - 0.992
    * - 2 MOhm, 75 fF
      - 0.863
-     - 0.997
+     - 1.000
    * - 2 MOhm, 0.1 pF
      - 0.849
      - 1.011
@@ -316,9 +319,11 @@ VREF last left its 2% band was read as in the bench (schematic):
 
 A figure of 1.2 V means that PGOOD's rise at the top of the ramp kicked VREF
 out of its 2% band. The pair's gate charge is large while it carries the
-whole tail, and the follower sinks about 2 nA, so the 2 MOhm and 75 fF
-filter is a narrow optimum. In the startup bench ref_startup is met at
-every corner, with 0.999 V at fast_hot on the 10 us ramp. A reference that sinks more current would widen it.
+whole tail, and the follower sinks about 2 nA, so a 2 MOhm filter has a
+narrow optimum: 60 fF fails at slow_cold and 75 fF at fast_hot,
+so 64 fF is used. In the startup bench ref_startup is met at every corner,
+with 0.991 V at fast_hot on the 10 us ramp. A reference that sinks more
+current would widen the window.
 
 2.18 Release from power-down
 ----------------------------

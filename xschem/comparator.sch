@@ -155,16 +155,16 @@ C {devices/lab_pin.sym} 1420 40 0 1 {name=l100 sig_type=std_logic lab=TL}
 N 1420 130 1420 160 {lab=TL}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l101 sig_type=std_logic lab=TL}
 C {sg13g2_pr/rhigh.sym} 1550 -80 0 0 {name=RF w=0.5e-6 l=735u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {2 MOhm: the pair's charge reaches VREF
-through RF; a larger RF or CF slowed VREF} 1570 -140 0 0 0.2 0.2 {}
+T {2 MOhm with CF: less CF lets PGOOD's rise kick VREF
+at ss 0 C, more slows VREF at ff 70 C} 1570 -140 0 0 0.2 0.2 {}
 N 1550 -150 1550 -110 {lab=VREF}
 C {devices/lab_pin.sym} 1550 -150 0 0 {name=l21 sig_type=std_logic lab=VREF}
 N 1550 -50 1550 -20 {lab=VREFC}
 N 1550 -20 1550 10 {lab=VREFC}
 N 1550 -20 1610 -20 {lab=VREFC}
 C {devices/lab_pin.sym} 1610 -20 0 1 {name=l22 sig_type=std_logic lab=VREFC}
-C {sg13g2_pr/cap_cmim.sym} 1550 40 0 0 {name=CF model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-T {75 fF} 1570 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1550 40 0 0 {name=CF model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+T {64 fF} 1570 60 0 0 0.2 0.2 {}
 N 1550 70 1550 200 {lab=VSS}
 N 1800 -200 2550 -200 {lab=VDDC}
 N 1800 260 2550 260 {lab=VSS}

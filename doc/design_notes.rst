@@ -210,9 +210,14 @@ run by hand with the comparator nodes probed, each attempt at slow_cold
 
 A larger second stage or a trip point nearer VDDC gave no gain, because the
 time goes into moving O1 by about 0.15 V on the few nA that a 2 to 6 mV
-overdrive steers. The 0.3 us target at slow_cold is missed with 0.35 us. The
-row pgood_fast_fall still holds at every corner because the whole budget of
-the row is met (2.16 and the pgfast figures in the hand-over table).
+overdrive steers. With the 4 um buffer the comparator decides 0.42 us after
+the crossing at slow_cold, 0.11 us at tt and within 0.01 us at fast_hot, so
+the 0.3 us target at slow_cold is missed. A tail of 40 units instead of 32
+gained 1.8 mV at slow_cold for 25% more current, in a run by hand, and was
+not taken. The row
+pgood_fast_fall holds at every corner, with 0.902 V at slow_cold, 0.935 V
+at tt and 0.943 V at fast_hot (pgfast, code 8, schematic). At slow_cold it
+is helped by the taps' lead (2.16).
 
 2.15 First buffer of the comparator
 -----------------------------------
@@ -333,7 +338,7 @@ when PD fell at 1.0 V. The tap select now stays on VSTORE, so VIN follows
 TAP_RISE through power-down, and an hv RC of 5 MOhm and 0.5 pF on the PD
 inverter's output keeps BLANK high for about 3 us after PD falls. BLANK
 holds PGOOD low through the hv nMOS and through the NOR gate. In pdfall,
-PGOOD stays below 2.4 mV for 100 us after PD falls at VSTORE = 1.0 V, after
+PGOOD stays below 3 mV for 100 us after PD falls at VSTORE = 1.0 V, after
 PD high for 10 us and for 10 ms, at every corner (schematic).
 
 2.19 iq stopped at fast_hot

@@ -12,20 +12,16 @@ set outdir [expr {$argc > 0 ? [lindex $argv 0] : [file dirname [info script]]}]
 # ----------------------------------------------------------------------------
 
 array set symbol {
-    n   sg13g2_pr/sg13_lv_nmos.sym
     p   sg13g2_pr/sg13_lv_pmos.sym
-    nh  sg13g2_pr/sg13_hv_nmos.sym
-    ph  sg13g2_pr/sg13_hv_pmos.sym
     r   sg13g2_pr/rhigh.sym
     c   sg13g2_pr/cap_cmim.sym
     cp  sg13g2_pr/cap_cpara.sym
 }
 array set model {
-    n sg13_lv_nmos  p sg13_lv_pmos  nh sg13_hv_nmos  ph sg13_hv_pmos
+    p sg13_lv_pmos
 }
 
-# pins in the order nets are given: MOS D G S B, resistor P M, capacitor c0 c1
-set offsets(mos) {{20 -30} {-20 0} {20 30} {20 0}}
+# pins in the order nets are given: pMOS D G S B, resistor P M, capacitor c0 c1
 set offsets(pmos) {{20 30} {-20 0} {20 -30} {20 0}}
 set offsets(two) {{0 -30} {0 30}}
 
@@ -63,11 +59,7 @@ proc write_cell {cell title ports devices} {
         set x [expr {$column * 320}]
         set y [expr {$row * 200}]
         switch -- $kind {
-            n - nh {
-                set attributes "name=$name $params ng=1 m=1 model=$model($kind) spiceprefix=X"
-                set pins $offsets(mos)
-            }
-            p - ph {
+            p {
                 set attributes "name=$name $params ng=1 m=1 model=$model($kind) spiceprefix=X"
                 set pins $offsets(pmos)
             }
@@ -84,11 +76,6 @@ proc write_cell {cell title ports devices} {
                 set attributes "name=$name model=cparasitic C=$params spiceprefix=X"
                 set pins $offsets(two)
             }
-        }
-        # ng= may be given in params; keep the last one only
-        if {[regexp {ng=(\d+)} $params -> fingers]} {
-            regsub -all {ng=\d+ } $attributes {} attributes
-            set attributes [string map [list "m=1 model" "ng=$fingers m=1 model"] $attributes]
         }
         puts $out "C {$symbol($kind)} $x $y 0 0 {$attributes}"
         foreach net [lrange $nets 0 [llength $pins]-1] pin $pins {

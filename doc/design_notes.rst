@@ -193,8 +193,8 @@ to the reference, the divider and the clamp.
 The comparator's tail is a multiple of IBCMP, which the reference sets at
 2.1 nA at slow_cold, 5.9 nA at tt and about 30 nA at fast_hot. The falling
 case of pgfast (RF removed from a loaded 1 nF store, 42 mV/us, code 8) was
-run by hand with the comparator nodes probed, each attempt at slow_cold
-(schematic):
+run as a standalone deck with the comparator nodes probed, each attempt at
+slow_cold (schematic):
 
 * Tail of 28 IBCMP units, 8u/1u pair: PGOOD fell at 0.882 V, about 1.1 us
   after TAP_FALL crossed VREF.
@@ -213,11 +213,10 @@ time goes into moving O1 by about 0.15 V on the few nA that a 2 to 6 mV
 overdrive steers. With the 4 um buffer the comparator decides 0.42 us after
 the crossing at slow_cold, 0.11 us at tt and within 0.01 us at fast_hot, so
 the 0.3 us target at slow_cold is missed. A tail of 40 units instead of 32
-gained 1.8 mV at slow_cold for 25% more current, in a run by hand, and was
-not taken. The row
-pgood_fast_fall holds at every corner, with 0.902 V at slow_cold, 0.935 V
-at tt and 0.943 V at fast_hot (pgfast, code 8, schematic). At slow_cold it
-is helped by the taps' lead (2.16).
+gained 1.8 mV at slow_cold for 25% more current in a standalone run, and was
+not taken. The row pgood_fast_fall holds at every corner, with 0.902 V at
+slow_cold, 0.935 V at tt and 0.943 V at fast_hot (pgfast, code 8,
+schematic). At slow_cold it is helped by the taps' lead (2.16).
 
 2.15 First buffer of the comparator
 -----------------------------------
@@ -233,8 +232,8 @@ A 1 um inverter with a wider nMOS saved 3 mV of the fast fall at slow_cold
 (2.14), but 15 of 20 threshold samples at slow_cold and 3 of 20 at fast_hot
 then stopped with 'timestep too small' at the slow crossing of the rise,
 at every maximum step of the retry. The 4 um inverter runs the same failing
-searches through (sample 2 at both corners, run by hand). So does the 1 um
-inverter once the trim deck sets ngspice's charge tolerance to 1e-18 C, as
+searches through (sample 2 at both corners, as standalone decks). So does
+the 1 um inverter once the trim deck sets ngspice's charge tolerance to 1e-18 C, as
 the startup, pdfall and pgfast decks already did, because the reference's
 nodes hold about 1 fC. The trim deck now sets it, and the 4 um inverter is
 kept for its smaller crowbar current.
@@ -245,7 +244,7 @@ kept for its smaller crowbar current.
 The first divider was sized for 186 fF on TAP_RISE and 6 fF on TAP_FALL.
 The new comparator loads each tap with one input pair gate or its dummy,
 two switches and wires. A dummy with source and drain on VSS measured 85 fF
-against 22 fF for the pair's gate at 27 C (a gate ramp run by hand), because
+against 22 fF for the pair's gate at 27 C (a standalone gate ramp), because
 the pair's source sits near 0.2 V. The dummy's channel is now on the tail
 node, which matches the pair in both PD states, and the divider is sized
 for 35 fF on each tap. With RF removed from a loaded 1 nF store, each tap
@@ -278,9 +277,11 @@ falling edge and rise earlier on a rising one.
 
 A filter of rhigh and MIM now sits between VREF and the pair (2.12). It
 does not remove the charge that the pair moves, it only spreads it, and its
-capacitor loads VREF while the reference rises. The startup deck's 10 us ramp was run
-by hand with the final comparator and each filter, and the VSTORE at which
-VREF last left its 2% band was read as in the bench (schematic):
+capacitor loads VREF while the reference rises. The startup deck's 10 us
+ramp was run standalone with each filter, and the VSTORE at which VREF last
+left its 2% band was read as in the bench (schematic). Rows marked "1 um
+buffer" used the first buffer of 2.15, which moves the fast_hot figure by
+about 3 mV; the others used the final comparator.
 
 .. list-table::
    :header-rows: 1
@@ -291,42 +292,54 @@ VREF last left its 2% band was read as in the bench (schematic):
    * - VREFC held by an ideal source (earlier comparator)
      - 0.915
      - 0.941
-   * - 2 fF, with 0, 2 or 10 MOhm
+   * - 2 fF, with 0, 2 or 10 MOhm (1 um buffer)
      - 1.200
      - 1.200
-   * - 0.5 MOhm, 0.1 pF
+   * - 0.5 MOhm, 0.1 pF (1 um buffer)
      - 1.200
      - 1.199
-   * - 1 MOhm, 55 fF
+   * - 1 MOhm, 55 fF (1 um buffer)
      - 1.200
      - 1.200
-   * - 2 MOhm, 55 fF
+   * - 1.5 MOhm, 75 fF
+     - 1.200
+     - 0.987
+   * - 2 MOhm, 55 fF (1 um buffer)
      - 1.200
      - 0.990
+   * - 2 MOhm, 60 fF
+     - 1.200
+     - not run
    * - 2 MOhm, 64 fF
      - 0.869
      - 0.992
+   * - 2 MOhm, 68 fF
+     - 0.863
+     - 0.997
    * - 2 MOhm, 75 fF
      - 0.863
      - 1.000
-   * - 2 MOhm, 0.1 pF
+   * - 2 MOhm, 0.1 pF (1 um buffer)
      - 0.849
      - 1.011
-   * - 3 MOhm, 75 fF
+   * - 2.5 MOhm, 64 fF
+     - 0.853
+     - 1.008
+   * - 3 MOhm, 75 fF (1 um buffer)
      - 0.839
      - 1.024
-   * - 3 MOhm, 0.1 pF
+   * - 3 MOhm, 0.1 pF (1 um buffer)
      - 0.833
      - 1.038
-   * - 4 MOhm, 0.12 pF
+   * - 4 MOhm, 0.12 pF (1 um buffer)
      - 1.200
      - 1.090
 
 A figure of 1.2 V means that PGOOD's rise at the top of the ramp kicked VREF
 out of its 2% band. The pair's gate charge is large while it carries the
 whole tail, and the follower sinks about 2 nA, so a 2 MOhm filter has a
-narrow optimum: 60 fF fails at slow_cold and 75 fF at fast_hot,
-so 64 fF is used. In the startup bench ref_startup is met at every corner,
+narrow optimum: 60 fF fails at slow_cold and 75 fF at fast_hot, so 64 fF
+is used. In the startup bench ref_startup is met at every corner,
 with 0.991 V at fast_hot on the 10 us ramp. A reference that sinks more
 current would widen the window.
 

@@ -177,8 +177,8 @@ slow_cold but not fast_hot. The row stays open.
 2.13 Comparator current in power-down
 -------------------------------------
 
-With PD high at fast_hot and 1.15 V the comparator and its logic drew 25 nA
-and its bias 17 nA, because lv gates stayed on VSTORE. The comparator's
+With PD high at fast_hot and 1.15 V the comparator and its logic drew
+25 nA, because lv gates stayed on VSTORE. The comparator's
 stages and logic now sit on VDDC behind an hv pMOS header whose gate is PD,
 and an hv nMOS holds PGOOD low. The PD inverter, the blanking RC, the tap
 select inverter and the header are hv, and the tap switches only connect

@@ -212,6 +212,193 @@ The follower sinks only about 2 nA, so VREF was within 2% of its settled
 value only at 1.2 V at slow_cold and fast_hot. A larger VREF capacitor fixed
 slow_cold but not fast_hot. The row stays open.
 
+2.13 Comparator current in power-down
+-------------------------------------
+
+With PD high at fast_hot and 1.15 V the comparator and its logic drew
+25 nA, because lv gates stayed on VSTORE. The comparator's
+stages and logic now sit on VDDC behind an hv pMOS header whose gate is PD,
+and an hv nMOS holds PGOOD low. The PD inverter, the blanking RC, the tap
+select inverter and the header are hv, and the tap switches only connect
+taps. The iq deck at fast_hot and 1.15 V, run once with the comparator and
+once with the comparator left out, gave 91.9 and 91.2 nA with PD high
+(schematic), so the comparator's share is 0.7 nA. The rest of iq_pd belongs
+to the reference, the divider and the clamp.
+
+2.14 Comparator decision time
+-----------------------------
+
+The comparator's tail is a multiple of IBCMP, which the reference sets at
+2.1 nA at slow_cold, 5.9 nA at tt and about 30 nA at fast_hot. The falling
+case of pgfast (RF removed from a loaded 1 nF store, 42 mV/us, code 8) was
+run as a standalone deck with the comparator nodes probed, each attempt at
+slow_cold (schematic):
+
+* Tail of 28 IBCMP units, 8u/1u pair: PGOOD fell at 0.882 V, about 1.1 us
+  after TAP_FALL crossed VREF.
+* Same tail, 4u/2u pair and smaller loads on O1: 0.893 V, 0.9 us.
+* Tail of 64 units: 0.907 V and 0.49 us, but 2.5 uA at fast_hot (2.15).
+* 32 units over a 75 kOhm rhigh degeneration, which flattens the tail to
+  137 nA at slow_cold, 288 nA at tt and 765 nA at fast_hot: 0.912 V and
+  0.33 us with the first divider, 0.904 V and 0.42 us once the divider was
+  sized for the new tap loads (2.16).
+* First buffer 1 um long with a wider nMOS, so that O2 needs less swing:
+  0.906 V and 0.35 us. This buffer stalled ngspice in the trim search
+  (2.15), so it is back at 4 um.
+
+A larger second stage or a trip point nearer VDDC gave no gain, because the
+time goes into moving O1 by about 0.15 V on the few nA that a 2 to 6 mV
+overdrive steers. With the 4 um buffer the comparator decides 0.42 us after
+the crossing at slow_cold, 0.11 us at tt and within 0.01 us at fast_hot, so
+the 0.3 us target at slow_cold is missed. A tail of 40 units instead of 32
+gained 1.8 mV at slow_cold for 25% more current in a standalone run, and was
+not taken. The row pgood_fast_fall holds at every corner, with 0.902 V at
+slow_cold, 0.935 V at tt and 0.943 V at fast_hot (pgfast, code 8,
+schematic). At slow_cold it is helped by the taps' lead (2.16).
+
+2.15 First buffer of the comparator
+-----------------------------------
+
+At fast_hot the pgfast store, fed by 50 uA through 24 kOhm, settled at
+1.125 V instead of 1.2 V and PGOOD never rose. With the input within 3 mV
+of balance, O2 sat mid-rail and a 0.5 um first inverter drew about 2 uA,
+which the weak source turned into a drop that held the input at balance. A
+harvester is such a source. A 4 um inverter draws little there, and the same
+store settles at 1.17 V with PGOOD high.
+
+A 1 um inverter with a wider nMOS saved 3 mV of the fast fall at slow_cold
+(2.14), but 15 of 20 threshold samples at slow_cold and 3 of 20 at fast_hot
+then stopped with 'timestep too small' at the slow crossing of the rise,
+at every maximum step of the retry. The 4 um inverter runs the same failing
+searches through (sample 2 at both corners, as standalone decks). So does
+the 1 um inverter once the trim deck sets ngspice's charge tolerance to 1e-18 C, as
+the startup, pdfall and pgfast decks already did, because the reference's
+nodes hold about 1 fC. The trim deck now sets it, and the 4 um inverter is
+kept for its smaller crowbar current.
+
+2.16 Tap loads and the dummy
+----------------------------
+
+The first divider was sized for 186 fF on TAP_RISE and 6 fF on TAP_FALL.
+The new comparator loads each tap with one input pair gate or its dummy,
+two switches and wires. A dummy with source and drain on VSS measured 85 fF
+against 22 fF for the pair's gate at 27 C (a standalone gate ramp), because
+the pair's source sits near 0.2 V. The dummy's channel is now on the tail
+node, which matches the pair in both PD states, and the divider is sized
+for 35 fF on each tap. With RF removed from a loaded 1 nF store, each tap
+at VSTORE = 1.0 V sits within these distances of its static level, referred
+to VSTORE (schematic, pgfast's falling case probed, negative is ahead of
+VSTORE):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - TAP_FALL (mV)
+     - TAP_RISE (mV)
+   * - tt
+     - -2.8
+     - -3.4
+   * - slow_cold
+     - -6.4
+     - -8.8
+   * - fast_hot
+     - 1.3
+     - 2.5
+
+At slow_cold the taps lead by more than 5 mV, because the wcs MIM and the
+wcs rhigh parasitic move apart. The lead makes PGOOD fall earlier on a
+falling edge and rise earlier on a rising one.
+
+2.17 VREF kicked by the comparator, continued
+---------------------------------------------
+
+A filter of rhigh and MIM now sits between VREF and the pair (2.12). It
+does not remove the charge that the pair moves, it only spreads it, and its
+capacitor loads VREF while the reference rises. The startup deck's 10 us
+ramp was run standalone with each filter, and the VSTORE at which VREF last
+left its 2% band was read as in the bench (schematic). Rows marked "1 um
+buffer" used the first buffer of 2.15, which moves the fast_hot figure by
+about 3 mV; the others used the final comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - slow_cold (V)
+     - fast_hot (V)
+   * - VREFC held by an ideal source (earlier comparator)
+     - 0.915
+     - 0.941
+   * - 2 fF, with 0, 2 or 10 MOhm (1 um buffer)
+     - 1.200
+     - 1.200
+   * - 0.5 MOhm, 0.1 pF (1 um buffer)
+     - 1.200
+     - 1.199
+   * - 1 MOhm, 55 fF (1 um buffer)
+     - 1.200
+     - 1.200
+   * - 1.5 MOhm, 75 fF
+     - 1.200
+     - 0.987
+   * - 2 MOhm, 55 fF (1 um buffer)
+     - 1.200
+     - 0.990
+   * - 2 MOhm, 60 fF
+     - 1.200
+     - not run
+   * - 2 MOhm, 64 fF
+     - 0.869
+     - 0.992
+   * - 2 MOhm, 68 fF
+     - 0.863
+     - 0.997
+   * - 2 MOhm, 75 fF
+     - 0.863
+     - 1.000
+   * - 2 MOhm, 0.1 pF (1 um buffer)
+     - 0.849
+     - 1.011
+   * - 2.5 MOhm, 64 fF
+     - 0.853
+     - 1.008
+   * - 3 MOhm, 75 fF (1 um buffer)
+     - 0.839
+     - 1.024
+   * - 3 MOhm, 0.1 pF (1 um buffer)
+     - 0.833
+     - 1.038
+   * - 4 MOhm, 0.12 pF (1 um buffer)
+     - 1.200
+     - 1.090
+
+A figure of 1.2 V means that PGOOD's rise at the top of the ramp kicked VREF
+out of its 2% band. The pair's gate charge is large while it carries the
+whole tail, and the follower sinks about 2 nA, so a 2 MOhm filter has a
+narrow optimum: 60 fF fails at slow_cold and 75 fF at fast_hot, so 64 fF
+is used. In the startup bench ref_startup is met at every corner,
+with 0.991 V at fast_hot on the 10 us ramp. A reference that sinks more
+current would widen the window.
+
+2.18 Release from power-down
+----------------------------
+
+With the old header-less comparator a stale input could latch PGOOD high
+when PD fell at 1.0 V. The tap select now stays on VSTORE, so VIN follows
+TAP_RISE through power-down, and an hv RC of 5 MOhm and 0.5 pF on the PD
+inverter's output keeps BLANK high for about 3 us after PD falls. BLANK
+holds PGOOD low through the hv nMOS and through the NOR gate. In pdfall,
+PGOOD stays below 3 mV for 100 us after PD falls at VSTORE = 1.0 V, after
+PD high for 10 us and for 10 ms, at every corner (schematic).
+
+2.19 iq stopped at fast_hot
+---------------------------
+
+The iq deck stopped with 'timestep too small' in the reference at 8.8 us of
+its 10 us supply rise, at fast_hot and 1.15 V. The rise now takes 20 us;
+the currents are still read between 2 and 4 ms.
+
 3. Clamp and load switch
 ========================
 

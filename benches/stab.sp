@@ -31,7 +31,6 @@ xota      vstore   tap_clamp vref  gate_return ibclamp bgood 0  clamp_ota
 xmcl      vstore   gate_drive 0    0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xmcldummy quiet    gate_return 0   0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xcc       vstore   gate_return cap_cmim  w=5u l=5u
-xctap     vstore   tap_clamp cap_cmim  w=26u l=26u
 xwgate    gate_return 0     cparasitic  C=5f
 xwdrain   vstore   0        cparasitic  C=10f
 

@@ -1,0 +1,75 @@
+* rivwake clamp ripple under a constant rectifier current
+* ============================================================================
+* ripple.sp  VSTORE ripple with the clamp sinking a constant feed
+* ============================================================================
+
+.include $ROOT/spice/detector.spice
+.include $ROOT/spice/clamp.spice
+
+* ----------------------------------------------------------------------------
+* Detector, clamp and switch at trim code 8, PD low
+* ----------------------------------------------------------------------------
+xdet      vstore   trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp
++         bgood    0        detector
+xclamp    vstore   vref     tap_clamp ibclamp bgood 0  clamp
+xswitch   vstore   pd       pgood    vout     0        loadswitch
+cvout     vout     0        20p
+
+rtie0     trim0    0        1k
+rtie1     trim1    0        1k
+rtie2     trim2    0        1k
+rtie3     trim3    vstore   1k
+rtiepd    pd       0        1k
+
+cstore    vstore   0        1n
+
+* ----------------------------------------------------------------------------
+* Rectifier stand-in
+* ----------------------------------------------------------------------------
+* 1.15 V is put on the store in 100 us, and the source follows it so that
+* rppd carries nothing. The source then rises over 20 us to 1 V above the
+* clamp level behind 1 V / ifeed of rppd, so the feed is within about 5% of
+* ifeed and the store sees a source resistance of 3 kOhm or more, near the
+* rectifier's own.
+.csparam  ifeed   = {ifeed}
+.param    ipre    = {1.15 * 1n / 100u}
+.param    rfeed   = {1 / ifeed}
+.param    vfeed   = {1.2 + rfeed * ifeed}
+ipre      0        vstore   pwl(0 0 1u {ipre} 100u {ipre} 101u 0)
+vfeed     feed     0        pwl(0 0 100u 1.15 150u 1.15 170u {vfeed})
+xrfeed    feed     vstore   0        rppd  w=1u l={rfeed / 260 * 1u} b=0 m=1
+
+* nA branches need a tighter current tolerance than the default 1 pA
+.option abstol=1e-14
+
+.control
+save v(vstore) v(bgood) @n.xclamp.xmcl.nsg13_hv_nmos[ids]
+
+* ----------------------------------------------------------------------------
+* Settle, then hold 50 us
+* ----------------------------------------------------------------------------
+* At 1 uA the store takes about 50 us to reach the clamp level, which sets
+* the settling window.
+tran 20n 450u 0 20n
+meas tran top max v(vstore) from=400u to=450u
+meas tran bottom min v(vstore) from=400u to=450u
+meas tran early avg v(vstore) from=350u to=375u
+meas tran late avg v(vstore) from=375u to=400u
+meas tran sink avg @n.xclamp.xmcl.nsg13_hv_nmos[ids] from=400u to=450u
+meas tran bgood_end find v(bgood) at=450u
+
+let ripple_mv = (top - bottom) * 1000
+let drift = abs(late - early)
+let share = sink / ifeed
+echo "ripple: VSTORE $&bottom to $&top V, MCL $&sink A, drift $&drift V"
+
+* no figure unless the level has settled, the reference is up and MCL
+* carries most of the feed
+if drift < 2m & bgood_end > 0.9 * bottom & share > 0.5 & share < 1.05
+  echo "ripple_mv = $&ripple_mv"
+else
+  echo "ripple: no figure, share $&share, BGOOD $&bgood_end V"
+end
+.endc
+
+.end

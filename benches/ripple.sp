@@ -32,6 +32,7 @@ cstore    vstore   0        1n
 * ifeed and the store sees a source resistance of 3 kOhm or more, near the
 * rectifier's own.
 .csparam  ifeed   = {ifeed}
+.csparam  tstop   = {ifeed < 5u ? 1.2m : 450u}
 .param    ipre    = {1.15 * 1n / 100u}
 .param    rfeed   = {1 / ifeed}
 .param    vfeed   = {1.2 + rfeed * ifeed}
@@ -48,15 +49,19 @@ save v(vstore) v(bgood) @n.xclamp.xmcl.nsg13_hv_nmos[ids]
 * ----------------------------------------------------------------------------
 * Settle, then hold 50 us
 * ----------------------------------------------------------------------------
-* At 1 uA the store takes about 50 us to reach the clamp level, which sets
-* the settling window.
-tran 20n 450u 0 20n
-meas tran top max v(vstore) from=400u to=450u
-meas tran bottom min v(vstore) from=400u to=450u
-meas tran early avg v(vstore) from=350u to=375u
-meas tran late avg v(vstore) from=375u to=400u
-meas tran sink avg @n.xclamp.xmcl.nsg13_hv_nmos[ids] from=400u to=450u
-meas tran bgood_end find v(bgood) at=450u
+* Below 5 uA the amplifier's small tail current makes the last approach to
+* the level slow, so those runs are held longer.
+let tend = tstop
+let tsettle = tstop - 50u
+let tearly = tstop - 100u
+let tmid = tstop - 75u
+tran 20n $&tend 0 20n
+meas tran top max v(vstore) from=$&tsettle to=$&tend
+meas tran bottom min v(vstore) from=$&tsettle to=$&tend
+meas tran early avg v(vstore) from=$&tearly to=$&tmid
+meas tran late avg v(vstore) from=$&tmid to=$&tsettle
+meas tran sink avg @n.xclamp.xmcl.nsg13_hv_nmos[ids] from=$&tsettle to=$&tend
+meas tran bgood_end find v(bgood) at=$&tend
 
 let ripple_mv = (top - bottom) * 1000
 let drift = abs(late - early)

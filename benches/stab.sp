@@ -52,12 +52,15 @@ vtarget   target   0        dc 1
 * Starting guess for the reference and the PGOOD logic at 1.2 V
 * ----------------------------------------------------------------------------
 * Without it the operating point at the first sweep point or at the level
-* does not converge at some at-combinations. Logic-high nodes are given at
+* does not converge at some at-combinations. A failed operating point falls
+* back to a transient one, in which the hold inductor is open, and at
+* fast_hot that left VSTORE at 0.41 V with the hold source at 1.22 V. Logic-high nodes are given at
 * 1.2 V, which is close enough over the whole sweep.
 .nodeset  v(xdet.xref.vg)=0.0875   v(xdet.xref.pb)=0.913     v(xdet.xref.vh)=0.500
 .nodeset  v(xdet.xref.x)=0.0514    v(xdet.xref.ng)=0.009     v(xdet.xref.nh)=0.009
 .nodeset  v(xdet.xref.boost)=0     v(xdet.xref.pbb)=1.2      v(xdet.xref.vgb)=0
 .nodeset  v(xdet.xref.sn)=0        v(bgood)=1.2              v(vref)=0.401
+.nodeset  v(vstore)=1.2             v(hold)=1.2
 .nodeset  v(pgood)=1.2             v(xdet.xcmp.o1)=1.2       v(xdet.xcmp.o2)=0
 .nodeset  v(xdet.xcmp.o2b)=1.2     v(xdet.xcmp.o2s)=0        v(xdet.xcmp.selr)=0
 .nodeset  v(xdet.xcmp.bgoodb)=0    v(xdet.xcmp.pdb)=1.2      v(xdet.xcmp.vin)=0.505

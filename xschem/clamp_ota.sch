@@ -15,8 +15,9 @@ T {edge booster} 1500 -520 0 0 0.3 0.3 {}
 T {The pair is nMOS so that X can swing to within 0.1 V of VSTORE.
 A pMOS pair ties X to VREF plus one VSG, about 0.8 V, which
 left MD short of 12 uA at slow_cold.} 380 -480 0 0 0.2 0.2 {}
-T {K rests at a diode voltage on a quarter of a unit, so a few
-nA of edge current through CK lifts MKM above the MJU pull-up.} 1500 -480 0 0 0.2 0.2 {}
+T {K rests at a diode voltage on half an IBCLAMP, so about one nA
+of edge current through CK lifts MKM above the MJU pull-up. The booster
+therefore also acts on cold-start ramps once bias-good is high.} 1500 -480 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=INP}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=INN}
@@ -167,8 +168,8 @@ N 1340 -30 1340 0 {lab=BGOOD}
 N 1420 230 1420 400 {lab=VSS}
 N 1420 200 1450 200 {lab=VSS}
 N 1450 200 1450 400 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=CK model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-T {0.15 pF, sets the edge threshold} 1510 -370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=CK model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
+T {0.3 pF, sets the edge threshold} 1510 -370 0 0 0.15 0.15 {}
 N 1500 -400 1500 -330 {lab=VSTORE}
 N 1500 -270 1500 -100 {lab=K}
 N 1500 -100 1540 -100 {lab=K}
@@ -209,8 +210,8 @@ T {wire estimate} 1890 40 0 0 0.15 0.15 {}
 N 1800 0 1880 0 {lab=J}
 N 1880 0 1880 30 {lab=J}
 N 1880 90 1880 400 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -200 0 0 {name=MJU w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {J pull-up, two IBCLAMP} 1810 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -200 0 0 {name=MJU w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {J pull-up, one IBCLAMP, twice the rest of MKM} 1810 -270 0 0 0.15 0.15 {}
 N 1800 -400 1800 -230 {lab=VSTORE}
 N 1800 -200 1830 -200 {lab=VSTORE}
 N 1830 -200 1830 -400 {lab=VSTORE}
@@ -247,3 +248,8 @@ T {wire estimate} 120 100 0 0 0.15 0.15 {}
 N 280 60 200 60 {lab=NB}
 N 200 60 200 90 {lab=NB}
 N 200 150 200 400 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 360 -120 0 0 {name=CFF model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+T {0.1 pF, raises the tail on a fast VSTORE rise} 370 -190 0 0 0.15 0.15 {}
+N 360 -400 360 -150 {lab=VSTORE}
+N 360 -90 360 -60 {lab=NB}
+N 360 -60 280 -60 {lab=NB}

@@ -227,8 +227,9 @@ N 1800 -100 1960 -100 {lab=J}
 N 1960 -100 2080 -100 {lab=J}
 N 1920 -200 1920 -140 {lab=BGOOD}
 C {devices/lab_pin.sym} 1920 -140 0 0 {name=l10 sig_type=std_logic lab=BGOOD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MTB w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {microamps into MD on a fast rise} 2130 -260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MTB w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tens of microamps into MD on a fast rise,
+narrow so that J falls fast} 2130 -260 0 0 0.15 0.15 {}
 N 2080 -100 2080 -200 {lab=J}
 N 2120 -400 2120 -230 {lab=VSTORE}
 N 2120 -200 2150 -200 {lab=VSTORE}

@@ -26,18 +26,19 @@ cstore    vstore   0        1n
 * ----------------------------------------------------------------------------
 * Rectifier stand-in
 * ----------------------------------------------------------------------------
-* 1.15 V is put on the store in 100 us, and the source follows it so that
-* rppd carries nothing. The source then rises over 20 us to 1 V above the
-* clamp level behind 1 V / ifeed of rppd, so the feed is within about 5% of
-* ifeed and the store sees a source resistance of 3 kOhm or more, near the
-* rectifier's own.
+* 1.15 V is put on the store in 300 us, and the source follows it so that
+* rppd carries nothing. A faster precharge trips the clamp's edge booster,
+* which then holds the ramp near 2 mV/us and delays the settling. The source
+* then rises over 20 us to 1 V above the clamp level behind 1 V / ifeed of
+* rppd, so the feed is within about 5% of ifeed and the store sees a source
+* resistance of 3 kOhm or more, near the rectifier's own.
 .csparam  ifeed   = {ifeed}
-.csparam  tstop   = {ifeed < 5u ? 1.2m : 450u}
-.param    ipre    = {1.15 * 1n / 100u}
+.csparam  tstop   = 1.2m
+.param    ipre    = {1.15 * 1n / 300u}
 .param    rfeed   = {1 / ifeed}
 .param    vfeed   = {1.2 + rfeed * ifeed}
-ipre      0        vstore   pwl(0 0 1u {ipre} 100u {ipre} 101u 0)
-vfeed     feed     0        pwl(0 0 100u 1.15 150u 1.15 170u {vfeed})
+ipre      0        vstore   pwl(0 0 1u {ipre} 300u {ipre} 301u 0)
+vfeed     feed     0        pwl(0 0 300u 1.15 350u 1.15 370u {vfeed})
 xrfeed    feed     vstore   0        rppd  w=1u l={rfeed / 260 * 1u} b=0 m=1
 
 * nA branches need a tighter current tolerance than the default 1 pA
@@ -49,8 +50,8 @@ save v(vstore) v(bgood) @n.xclamp.xmcl.nsg13_hv_nmos[ids]
 * ----------------------------------------------------------------------------
 * Settle, then hold 50 us
 * ----------------------------------------------------------------------------
-* Below 5 uA the amplifier's small tail current makes the last approach to
-* the level slow, so those runs are held longer.
+* At 1 uA the store needs some 300 us after the feed starts to reach the
+* clamp level, which sets the length of the run.
 let tend = tstop
 let tsettle = tstop - 50u
 let tearly = tstop - 100u

@@ -39,10 +39,12 @@ proc clampoff::deck {header netlist code} {
         lappend lines "rtie$bit trim$bit $rail 1k"
     }
 
-    # 1.15 V on 1 nF in 100 us, then the feed ramps to 300 uA in 20 us
-    set charge [expr {$start * 1e-9 / 100e-6}]
+    # 1.15 V on 1 nF in 300 us, then the feed ramps to 300 uA in 20 us. A
+    # faster precharge trips the edge booster as bias-good rises, and some
+    # mismatch samples then stopped with 'timestep too small' near 0.4 V.
+    set charge [expr {$start * 1e-9 / 300e-6}]
     lappend lines "cstore vstore 0 1n" \
-        "ipre 0 vstore pwl(0 0 1u $charge 100u $charge 101u 0)" \
+        "ipre 0 vstore pwl(0 0 1u $charge 300u $charge 301u 0)" \
         "ifeed 0 vstore pwl(0 0 1m 0 1.02m $feed)"
 
     lappend lines ".control" \

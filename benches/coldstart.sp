@@ -33,15 +33,21 @@ xrrect    rectp    vstore   0        rppd  w=1u l=270u b=0 m=1
 
 .control
 save v(vstore) v(pgood) v(bgood) v(vout)
-tran 0.2u 500u
+tran 0.1u 500u
 
-* a PGOOD that never rises leaves time_rise unset, and the run fails
+* A run stopped by ngspice keeps its vectors up to the stop, so figures are
+* printed only from a run that reached its end with PGOOD risen.
+let tlast = time[length(time) - 1]
 let margin = v(pgood) - 0.5 * v(vstore)
 meas tran time_rise when margin=0 rise=1
 meas tran pgood_rise find v(vstore) at=time_rise
 meas tran peak max v(vstore)
-echo "pgood_rise_v = $&pgood_rise"
-echo "vstore_max_v = $&peak"
+if tlast > 499u
+  echo "pgood_rise_v = $&pgood_rise"
+  echo "vstore_max_v = $&peak"
+else
+  echo "coldstart: the run stopped at $&tlast s"
+end
 .endc
 
 .end

@@ -174,6 +174,18 @@ The follower sinks only about 2 nA, so VREF was within 2% of its settled
 value only at 1.2 V at slow_cold and fast_hot. A larger VREF capacitor fixed
 slow_cold but not fast_hot. The row stays open.
 
+2.20 Clamp bias copies across corners
+-------------------------------------
+
+The two IBCLAMP copies of 0.5 um by 2 um did not track the core over the
+corners, because their length differed from MN1's. They passed 0.66 nA each
+at slow_cold and 7 nA each at fast_hot, against a core unit of 4.2 nA at
+fast_hot, so the clamp's bias alone drew 14 nA in power-down. IBCLAMP is now
+one copy at MN1's 4 um length, half a unit by width (4.7 nA at fast_hot,
+schematic, 1.15 V, PD high). IBCMP is unchanged (5.0 nA at tt, 2.0 nA at
+slow_cold and 21.3 nA at fast_hot, schematic, PD low, 1.15 V).
+
+
 3. Clamp and load switch
 ========================
 
@@ -256,3 +268,142 @@ in one of these snaps. Without the replica the cold start integrates, with
 PGOOD rising at 1.114 V and a peak of 1.260 V, but the surge, stability and
 offset rows have not been rerun without it. The cold-start rows stay open.
 
+3.12 Replica tail removed
+-------------------------
+
+The replica MR and its mirror are removed, so the clamp's bias holds no
+positive loop. The cold start now integrates at every corner, and every one
+of the 18 stability runs gives a figure.
+
+3.13 First-stage swing without the replica
+------------------------------------------
+
+Without the replica's extra tail current, the pMOS pair held X below VREF
+plus one VSG, about 0.8 V at slow_cold, and M2 could not pass the 12 uA that
+MD needs for 300 uA in MCL. The versions in the following table were run on
+a copy of the surge deck at slow_cold on 1 nF (schematic, trim code 8, to
+1.2 ms).
+
+=============================================================  ===============================
+Change                                                         Result
+=============================================================  ===============================
+replica removed, nothing else                                  VSTORE settles at 1.576 V
+pair 1 um by 8 um, M2 2.5 times wider, 2:1 output mirror       settles at 1.277 V, X at 0.787 V
+nMOS pair, hv nMOS M2 as before                                300 uA at 1.163 V, gate at rest
+                                                               0.585 V, 0.7 uA in MCL at 1.142 V
+nMOS pair, pMOS M2 from X straight into MD (kept)              300 uA at 1.208 V
+=============================================================  ===============================
+
+The nMOS pair lets X swing to within 0.1 V of VSTORE, and the pMOS output
+device carries a defined share of the tail at balance, so MCL rests off.
+
+3.14 Surge peak on 1 nF
+-----------------------
+
+With the pair's tail at half an IBCLAMP, X moves a few mV/us, so the first
+half microsecond of a 300 uA step on 1 nF is carried by the edge paths
+alone. The attempts in the following table were run on the same copy of the
+surge deck on 1 nF (schematic, peak after the step).
+
+The first booster had CK at 0.15 pF, MJU at two IBCLAMP and MTB 1 um wide.
+
+=============================================  =========  =========
+Change                                         slow_cold  tt
+=============================================  =========  =========
+3.13 design with the first booster             1.352 V    1.363 V
+0.1 pF from VSTORE to the tail diode NB        1.317 V    1.308 V
+and CK 0.3 pF                                  1.309 V    1.300 V
+and MJU one IBCLAMP                            1.301 V    1.290 V
+and MTB 0.3 um wide (kept)                     1.297 V    1.285 V
+=============================================  =========  =========
+
+A narrower MTB loads J less, so J falls within the first half microsecond.
+The surge bench then gives 1.2969 V at slow_cold, 1.2847 V at tt and
+1.2829 V at fast_hot on 1 nF (schematic).
+
+The kept booster is sensitive enough to act on any VSTORE rise above about
+2 mV/us once bias-good is high, and it then holds the rise near that rate.
+Below the clamp level this wastes the rectifier's surplus: the cold start on
+1 nF reaches PGOOD after 293 us at tt instead of 100 us. Two ways of keeping
+the booster off below the clamp level were run and dropped, because both
+peaked above 1.3 V at slow_cold: a pMOS gated by X in series with MTB
+(1.312 V) and a slower booster with 1 pF on NB (1.304 V).
+
+3.15 Phase margin on 1 nF
+-------------------------
+
+At half an IBCLAMP of tail current, X is a pole of a few kHz, inside the
+loop's bandwidth on 1 nF, and with M2 drawing its current from VSTORE it
+also gives the store a resonance near 20 kHz at 300 uA. The stability bench
+(schematic) gave the following worst margins on 1 nF. Every run on 1 uF
+gives 77 deg or more.
+
+==================================================  ======================
+Change                                              Worst margin on 1 nF
+==================================================  ======================
+3.13 design                                         8.8 deg (tt, 10 uA)
+0.2 pF from VSTORE to D1, a lead at X               16.3 deg (tt, 10 uA)
+0.1 pF from VSTORE to NB (kept)                     30.1 deg (tt, 300 uA)
+0.3 pF from VSTORE to NB                            24.0 deg (tt, 300 uA)
+==================================================  ======================
+
+The kept design gives 48.2, 48.9 and 30.1 deg at tt, 34.9, 34.4 and 43.3 deg
+at slow_cold and 79.6, 40.0 and 44.6 deg at fast_hot for 100 nA, 10 uA and
+300 uA. The row stays open. A wider margin needs X's pole above the loop's
+crossover, which needs microamperes in the first stage.
+
+The earlier figures of this bench came with a 1 pF capacitor from VSTORE to
+TAP_CLAMP in the bench that the clamp does not have (3.5), now removed. At
+fast_hot, four of the six runs gave no figure. The operating point at the
+found level failed and fell back to a transient one, in which the hold
+inductor is open, and left VSTORE at 0.41 V with the hold source at 1.22 V.
+A node set of 1.2 V on VSTORE cures it.
+
+3.16 Power-down current
+-----------------------
+
+The iq bench gives 84.1 nA at fast_hot, 1.15 V and PD high (75.7 nA at
+1.0 V, schematic), against 50 nA. A copy of the iq deck with one supply
+source for each block splits it as in the following table.
+
+==============================  ==========  ===========
+Branch                          Drawn       Plan
+==============================  ==========  ===========
+reference and bias-good         21.6 nA     8 nA
+clamp amplifier at rest         20.4 nA     8 nA
+MCL at rest                     0.2 nA      5 nA
+divider                         16.2 nA     20 nA
+comparator and its logic        21.8 nA     off
+switch and leakage              2.1 nA      5 nA
+==============================  ==========  ===========
+
+In the clamp amplifier, IBCLAMP's own diode takes 4.7 nA, the tail branch
+and its mirror 8.4 nA, the booster's K bias and its copy 6.2 nA, and
+leakage of the lv output devices about 1 nA. The bias-good inverter's
+pull-down in the clamp was an lv nMOS whose gate drew 3 nA from BGOOD at
+fast_hot, and it is now hv. Halving IBCLAMP (a copy 8 um long) brings the
+amplifier to about 10 nA, but the surge then peaks at 1.3006 V at slow_cold
+and the booster acts on the surge deck's 2.9 mV/us precharge, so it was not
+kept. The reference's three core branches carry 4.2 nA each at fast_hot,
+and reaching 8 nA needs a core unit of about 1.5 nA there, with R1 near
+90 MOhm and the comparator's bias copies tripled to keep IBCMP. That has not
+been done, and the row stays open.
+
+3.17 Store parked at the rising threshold
+-----------------------------------------
+
+With a feed of 1 uA at fast_hot, the ripple bench leaves VSTORE at 1.1065 V
+with TAP_RISE 1.2 mV below VREF (schematic). The comparator's second stage
+sits mid-rail there and draws the whole feed, so the store never reaches
+PGOOD's threshold or the clamp. That run gives no ripple figure, because
+MCL carries none of the feed. The comparator's current near its trip point
+must stay well below the weakest feed for the store to pass the threshold.
+
+3.18 Cold-start bench stopped at fast_hot
+-----------------------------------------
+
+With the booster of 3.14, the cold-start transient at fast_hot stopped with
+'timestep too small' at 124 us, at VSTORE 1.12 V where PGOOD rises, and the
+deck still printed a peak of 1.1199 V from the vectors up to the stop. The
+deck now prints its figures only from a run that reached its end, and runs
+at a maximum step of 0.1 us.

@@ -12,6 +12,9 @@ namespace eval clampoff {
     variable start     1.15
     variable settle    0.02
     variable min_share 0.8
+    variable max_share 1.25
+    variable level     1.25
+    variable rfeed     11e3
 }
 
 # ----------------------------------------------------------------------------
@@ -23,6 +26,8 @@ namespace eval clampoff {
 proc clampoff::deck {header netlist code} {
     variable feed
     variable start
+    variable level
+    variable rfeed
     global root
     set lines [list "* rivwake clamp level at 300 uA, trim code $code" $header]
     lappend lines ".option abstol=1e-14" \
@@ -39,13 +44,18 @@ proc clampoff::deck {header netlist code} {
         lappend lines "rtie$bit trim$bit $rail 1k"
     }
 
-    # 1.15 V on 1 nF in 300 us, then the feed ramps to 300 uA in 20 us. A
-    # faster precharge trips the edge booster as bias-good rises, and some
-    # mismatch samples then stopped with 'timestep too small' near 0.4 V.
+    # 1.15 V on 1 nF in 300 us, and the feed source follows it so that its
+    # rppd carries nothing. At 1 ms the source steps in 20 us to give the
+    # feed at 1.25 V through 11 kOhm, the rppd's value at wcs, so every
+    # corner sinks the feed or more. A faster precharge trips the edge
+    # booster as bias-good rises, and some mismatch samples then stopped
+    # with 'timestep too small' near 0.4 V.
     set charge [expr {$start * 1e-9 / 300e-6}]
+    set source [expr {$level + $feed * $rfeed}]
     lappend lines "cstore vstore 0 1n" \
         "ipre 0 vstore pwl(0 0 1u $charge 300u $charge 301u 0)" \
-        "ifeed 0 vstore pwl(0 0 1m 0 1.02m $feed)"
+        "vfeed feed 0 pwl(0 0 300u $start 1m $start 1.02m $source)" \
+        "xrfeed feed vstore 0 rppd w=2u l=77u b=0 m=1"
 
     lappend lines ".control" \
         "save v(vstore) v(bgood) @n.xclamp.xmcl.nsg13_hv_nmos\[ids\]" \
@@ -71,6 +81,7 @@ proc clampoff::level {figures} {
     variable feed
     variable settle
     variable min_share
+    variable max_share
     foreach name {early late sink bgood_end} {
         set value [spice::figure $figures $name]
         if {![string is double -strict $value]} {
@@ -84,7 +95,7 @@ proc clampoff::level {figures} {
     if {$bgood_end < 0.5 * $late} {
         error "clampoff: BGOOD at $bgood_end V, the reference is down"
     }
-    if {$sink < $min_share * $feed || $sink > $feed} {
+    if {$sink < $min_share * $feed || $sink > $max_share * $feed} {
         error "clampoff: MCL carries $sink A of the $feed A feed"
     }
     return [expr {max($early, $late)}]

@@ -24,9 +24,17 @@ test clampoff-1.3 {the higher window is kept, late first} -body {
     clampoff::level [run_figures 1.2490 1.2530 2.9e-4 1.253]
 } -result 1.253
 
+test clampoff-1.4 {a feed up to a quarter high through the wcs-sized rppd is accepted} -body {
+    clampoff::level [run_figures 1.2480 1.2481 3.6e-4 1.248]
+} -result 1.2481
+
 # Runs that give no level
 test clampoff-2.1 {half the feed in MCL fails} -body {
     clampoff::level [run_figures 1.248 1.248 1.5e-4 1.248]
+} -returnCodes error -match glob -result {*MCL carries*}
+
+test clampoff-2.6 {MCL carrying far more than the feed fails} -body {
+    clampoff::level [run_figures 1.248 1.248 4.2e-4 1.248]
 } -returnCodes error -match glob -result {*MCL carries*}
 
 test clampoff-2.2 {a level still moving fails} -body {
@@ -55,5 +63,16 @@ test clampoff-3.2 {the detector comes before the clamp} -body {
     set deck [clampoff::deck "* header" /no/cells.spice 8]
     expr {[string first "xdet " $deck] < [string first "xclamp " $deck]}
 } -result 1
+
+test clampoff-3.3 {the feed comes through rppd, not from a current source} -body {
+    set deck [clampoff::deck "* header" /no/cells.spice 8]
+    list [regexp {xrfeed feed vstore 0 rppd} $deck] [regexp -line {^ifeed } $deck]
+} -result {1 0}
+
+test clampoff-3.4 {the feed source gives 300 uA at 1.25 V through 11 kOhm} -body {
+    set deck [clampoff::deck "* header" /no/cells.spice 8]
+    regexp {1\.02m (\S+)\)} $deck -> source
+    format %.3f $source
+} -result 4.550
 
 cleanupTests

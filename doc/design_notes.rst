@@ -409,7 +409,7 @@ With the booster of 3.14, the cold-start transient at fast_hot stopped with
 'timestep too small' at 124 us, at VSTORE 1.12 V where PGOOD rises, and the
 deck still printed a peak of 1.1199 V from the vectors up to the stop. The
 deck now prints its figures only from a run that reached its end, and runs
-at a maximum step of 0.1 us.
+at a maximum step of 0.1 us, with which the fast_hot run reaches its end.
 
 3.19 Clamp level budget at 300 uA
 ---------------------------------

@@ -15,6 +15,7 @@ namespace eval clampoff {
     variable max_share 1.25
     variable level     1.25
     variable rfeed     11e3
+    variable steps     {0.1u 0.05u 0.025u}
 }
 
 # ----------------------------------------------------------------------------
@@ -23,7 +24,7 @@ namespace eval clampoff {
 
 # The detector is instantiated first and from the same netlist as in the
 # trim search, so that it draws the same mismatch from the same seed.
-proc clampoff::deck {header netlist code} {
+proc clampoff::deck {header netlist code {step 0.1u}} {
     variable feed
     variable start
     variable level
@@ -59,7 +60,7 @@ proc clampoff::deck {header netlist code} {
 
     lappend lines ".control" \
         "save v(vstore) v(bgood) @n.xclamp.xmcl.nsg13_hv_nmos\[ids\]" \
-        "tran 0.1u 1.2m" \
+        "tran 0.1u 1.2m 0 $step" \
         "meas tran early avg v(vstore) from=1.14m to=1.17m" \
         "meas tran late avg v(vstore) from=1.17m to=1.2m" \
         "meas tran sink avg @n.xclamp.xmcl.nsg13_hv_nmos\[ids\] from=1.17m to=1.2m" \
@@ -105,6 +106,31 @@ proc clampoff::level {figures} {
 # Bench
 # ----------------------------------------------------------------------------
 
+# ngspice stops now and then with 'timestep too small' where PGOOD rises
+# during the precharge, and a smaller maximum step gets past the same point,
+# so a run that stops is repeated at two smaller steps before the bench fails.
+proc clampoff::simulate {dir header netlist code} {
+    variable steps
+    foreach step $steps {
+        if {![catch {spice::run $dir clampoff [deck $header $netlist $code $step]} \
+                figures]} {
+            return $figures
+        }
+        set log [file join $dir clampoff.log]
+        if {![file readable $log]} {
+            error $figures
+        }
+        set file [open $log]
+        set text [read $file]
+        close $file
+        if {![string match "*Timestep too small*" $text]} {
+            error $figures
+        }
+        puts stderr "clampoff: stopped at a maximum step of $step"
+    }
+    error "clampoff: stopped at every maximum step ($steps)"
+}
+
 proc clampoff::main {} {
     foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($key)]} {
@@ -115,8 +141,7 @@ proc clampoff::main {} {
     set netlist $::env(SIGNOFF_NETLIST)
     set code [trim::search [spice::header $::env(SIGNOFF_HEADER) 27] $netlist \
         [file join $dir trim]]
-    set figures [spice::run $dir clampoff \
-        [deck [spice::header $::env(SIGNOFF_HEADER)] $netlist $code]]
+    set figures [simulate $dir [spice::header $::env(SIGNOFF_HEADER)] $netlist $code]
     puts "trim_code = $code"
     puts "vstore_v = [level $figures]"
 }

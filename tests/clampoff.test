@@ -75,4 +75,74 @@ test clampoff-3.4 {the feed source gives 300 uA at 1.25 V through 11 kOhm} -body
     format %.3f $source
 } -result 4.550
 
+test clampoff-3.5 {the deck runs at the maximum step it is given} -body {
+    set deck [clampoff::deck "* header" /no/cells.spice 8 0.05u]
+    regexp -inline {tran \S+ \S+ 0 \S+} $deck
+} -result {{tran 0.1u 1.2m 0 0.05u}}
+
+test clampoff-4.1 {a run that fails without stopping is not repeated} -setup {
+    set dir [file join [tcltest::temporaryDirectory] clampoff_fail]
+    file mkdir $dir
+    set file [open [file join $dir clampoff.log] w]
+    puts $file "Error: no such model"
+    close $file
+    rename spice::run spice::run_real
+    proc spice::run {dir name deck} {
+        incr ::runs
+        error "spice: ngspice failed"
+    }
+    set ::runs 0
+} -body {
+    list [catch {clampoff::simulate $dir "* header" /no/cells.spice 8} message] \
+        $message $::runs
+} -cleanup {
+    rename spice::run {}
+    rename spice::run_real spice::run
+    file delete -force $dir
+} -result {1 {spice: ngspice failed} 1}
+
+test clampoff-4.2 {a run that stops at every step fails after three tries} -setup {
+    set dir [file join [tcltest::temporaryDirectory] clampoff_stop]
+    file mkdir $dir
+    set file [open [file join $dir clampoff.log] w]
+    puts $file "doAnalyses: TRAN:  Timestep too small; time = 3e-4"
+    close $file
+    rename spice::run spice::run_real
+    proc spice::run {dir name deck} {
+        regexp {tran \S+ \S+ 0 (\S+)} $deck -> step
+        lappend ::tried $step
+        error "spice: ngspice failed"
+    }
+    set ::tried {}
+} -body {
+    list [catch {clampoff::simulate $dir "* header" /no/cells.spice 8} message] \
+        $message $::tried
+} -cleanup {
+    rename spice::run {}
+    rename spice::run_real spice::run
+    file delete -force $dir
+} -result {1 {clampoff: stopped at every maximum step (0.1u 0.05u 0.025u)} {0.1u 0.05u 0.025u}}
+
+test clampoff-4.3 {a run that stops once is repeated at the next step} -setup {
+    set dir [file join [tcltest::temporaryDirectory] clampoff_retry]
+    file mkdir $dir
+    set file [open [file join $dir clampoff.log] w]
+    puts $file "doAnalyses: TRAN:  Timestep too small; time = 3e-4"
+    close $file
+    rename spice::run spice::run_real
+    proc spice::run {dir name deck} {
+        regexp {tran \S+ \S+ 0 (\S+)} $deck -> step
+        if {$step eq "0.1u"} {
+            error "spice: ngspice failed"
+        }
+        return [dict create late 1.25 step $step]
+    }
+} -body {
+    dict get [clampoff::simulate $dir "* header" /no/cells.spice 8] step
+} -cleanup {
+    rename spice::run {}
+    rename spice::run_real spice::run
+    file delete -force $dir
+} -result 0.05u
+
 cleanupTests

@@ -186,6 +186,18 @@ schematic, 1.15 V, PD high). IBCMP is unchanged (5.0 nA at tt, 2.0 nA at
 slow_cold and 21.3 nA at fast_hot, schematic, PD low, 1.15 V).
 
 
+2.21 Reference settling after the start-up boost
+-----------------------------------------------
+
+On the 10 us ramp the startup bench reads the reference ready only at
+1.2 V at slow_cold and fast_hot. A copy of that deck with the comparator's
+VREF input behind 100 MOhm of rhigh still reads 1.2 V. At slow_cold VREF
+reaches 0.387 V at 8 us (VSTORE 0.96 V), falls to 0.367 V by 40 us once the
+boost has ended and recovers to 0.372 V by 200 us, so the reference's own
+settling after the boost, and not only the comparator's kick (2.12), keeps
+it outside its 2% band. The boost copies' ratio to the core has not been
+changed, and the row stays open.
+
 3. Clamp and load switch
 ========================
 
@@ -423,9 +435,9 @@ Term                                         tt         slow_cold  fast_hot
 ===========================================  =========  =========  =========
 level at 100 nA, code 8                      1.2051 V   1.1674 V   1.2191 V
 regulation from 100 nA to 300 uA             42.5 mV    42.2 mV    45.3 mV
-clampoff mean after the 27 C trim            1.2574 V   1.2481 V   1.2538 V
-clampoff sigma                               16.0 mV    13.1 mV    14.5 mV
-clampoff worst of the samples run            1.2795 V   1.2684 V   1.2764 V
+clampoff mean after the 27 C trim            1.2574 V   1.2448 V   1.2539 V
+clampoff sigma                               16.0 mV    14.7 mV    14.1 mV
+clampoff worst of 20 samples                 1.2795 V   1.2684 V   1.2764 V
 ===========================================  =========  =========  =========
 
 The regulation term is the loop's answer for MCL's gate travel over its gain,
@@ -443,9 +455,11 @@ first 60 samples stopped with 'timestep too small'. With the reworked clamp
 and a 100 us precharge, one tt sample stopped at 33 us, where bias-good
 releases the edge booster on an 11.5 mV/us ramp. With a 300 us precharge
 three tt samples stopped near 1.01 ms, on the feed's 20 us ramp into the
-store. The feed now comes through 11 kOhm of rppd from a stepped
-source, as in the surge bench, and tt runs all 20 samples. Three samples at
-slow_cold (stops at 352, 566 and 777 us, while the store is held at 1.15 V
-before the feed) and one at fast_hot (288 us, at the end of the precharge)
-still stop. Their cause has not been shown. The booster acting on the
-store's recovery through 11 kOhm near the clamp's onset is the suspect.
+store. The feed now comes through 11 kOhm of rppd from a stepped source, as in
+the surge bench, and tt runs all 20 samples. Three samples at slow_cold
+(stops at 352, 566 and 777 us) and one at fast_hot (288 us) still stopped.
+In the slow_cold sample that stopped at 352 us the store was crossing
+PGOOD's rising threshold with the comparator's second stage falling through
+mid-rail, the stop of 2.5. The bench now repeats a run that stops at
+maximum steps of 0.05 and 0.025 us, and at 0.05 us all 60 samples reach
+their end.

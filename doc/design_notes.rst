@@ -187,7 +187,7 @@ slow_cold and 21.3 nA at fast_hot, schematic, PD low, 1.15 V).
 
 
 2.21 Reference settling after the start-up boost
------------------------------------------------
+------------------------------------------------
 
 On the 10 us ramp the startup bench reads the reference ready only at
 1.2 V at slow_cold and fast_hot. A copy of that deck with the comparator's

@@ -12,6 +12,10 @@ namespace eval clampoff {
     variable start     1.15
     variable settle    0.02
     variable min_share 0.8
+    variable max_share 1.25
+    variable level     1.25
+    variable rfeed     11e3
+    variable steps     {0.1u 0.05u 0.025u}
 }
 
 # ----------------------------------------------------------------------------
@@ -20,9 +24,11 @@ namespace eval clampoff {
 
 # The detector is instantiated first and from the same netlist as in the
 # trim search, so that it draws the same mismatch from the same seed.
-proc clampoff::deck {header netlist code} {
+proc clampoff::deck {header netlist code {step 0.1u}} {
     variable feed
     variable start
+    variable level
+    variable rfeed
     global root
     set lines [list "* rivwake clamp level at 300 uA, trim code $code" $header]
     lappend lines ".option abstol=1e-14" \
@@ -39,15 +45,22 @@ proc clampoff::deck {header netlist code} {
         lappend lines "rtie$bit trim$bit $rail 1k"
     }
 
-    # 1.15 V on 1 nF in 100 us, then the feed ramps to 300 uA in 20 us
-    set charge [expr {$start * 1e-9 / 100e-6}]
+    # 1.15 V on 1 nF in 300 us, and the feed source follows it so that its
+    # rppd carries nothing. At 1 ms the source steps in 20 us to give the
+    # feed at 1.25 V through 11 kOhm, the rppd's value at wcs, so every
+    # corner sinks the feed or more. A faster precharge trips the edge
+    # booster as bias-good rises, and some mismatch samples then stopped
+    # with 'timestep too small' near 0.4 V.
+    set charge [expr {$start * 1e-9 / 300e-6}]
+    set source [expr {$level + $feed * $rfeed}]
     lappend lines "cstore vstore 0 1n" \
-        "ipre 0 vstore pwl(0 0 1u $charge 100u $charge 101u 0)" \
-        "ifeed 0 vstore pwl(0 0 1m 0 1.02m $feed)"
+        "ipre 0 vstore pwl(0 0 1u $charge 300u $charge 301u 0)" \
+        "vfeed feed 0 pwl(0 0 300u $start 1m $start 1.02m $source)" \
+        "xrfeed feed vstore 0 rppd w=2u l=77u b=0 m=1"
 
     lappend lines ".control" \
         "save v(vstore) v(bgood) @n.xclamp.xmcl.nsg13_hv_nmos\[ids\]" \
-        "tran 0.1u 1.2m" \
+        "tran 0.1u 1.2m 0 $step" \
         "meas tran early avg v(vstore) from=1.14m to=1.17m" \
         "meas tran late avg v(vstore) from=1.17m to=1.2m" \
         "meas tran sink avg @n.xclamp.xmcl.nsg13_hv_nmos\[ids\] from=1.17m to=1.2m" \
@@ -69,6 +82,7 @@ proc clampoff::level {figures} {
     variable feed
     variable settle
     variable min_share
+    variable max_share
     foreach name {early late sink bgood_end} {
         set value [spice::figure $figures $name]
         if {![string is double -strict $value]} {
@@ -82,7 +96,7 @@ proc clampoff::level {figures} {
     if {$bgood_end < 0.5 * $late} {
         error "clampoff: BGOOD at $bgood_end V, the reference is down"
     }
-    if {$sink < $min_share * $feed || $sink > $feed} {
+    if {$sink < $min_share * $feed || $sink > $max_share * $feed} {
         error "clampoff: MCL carries $sink A of the $feed A feed"
     }
     return [expr {max($early, $late)}]
@@ -91,6 +105,31 @@ proc clampoff::level {figures} {
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
+
+# ngspice stops now and then with 'timestep too small' where PGOOD rises
+# during the precharge, and a smaller maximum step gets past the same point,
+# so a run that stops is repeated at two smaller steps before the bench fails.
+proc clampoff::simulate {dir header netlist code} {
+    variable steps
+    foreach step $steps {
+        if {![catch {spice::run $dir clampoff [deck $header $netlist $code $step]} \
+                figures]} {
+            return $figures
+        }
+        set log [file join $dir clampoff.log]
+        if {![file readable $log]} {
+            error $figures
+        }
+        set file [open $log]
+        set text [read $file]
+        close $file
+        if {![string match "*Timestep too small*" $text]} {
+            error $figures
+        }
+        puts stderr "clampoff: stopped at a maximum step of $step"
+    }
+    error "clampoff: stopped at every maximum step ($steps)"
+}
 
 proc clampoff::main {} {
     foreach key {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -102,8 +141,7 @@ proc clampoff::main {} {
     set netlist $::env(SIGNOFF_NETLIST)
     set code [trim::search [spice::header $::env(SIGNOFF_HEADER) 27] $netlist \
         [file join $dir trim]]
-    set figures [spice::run $dir clampoff \
-        [deck [spice::header $::env(SIGNOFF_HEADER)] $netlist $code]]
+    set figures [simulate $dir [spice::header $::env(SIGNOFF_HEADER)] $netlist $code]
     puts "trim_code = $code"
     puts "vstore_v = [level $figures]"
 }

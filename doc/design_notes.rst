@@ -398,6 +398,29 @@ PD high for 10 us and for 10 ms, at every corner (schematic).
 The iq deck stopped with 'timestep too small' in the reference at 8.8 us of
 its 10 us supply rise, at fast_hot and 1.15 V. The rise now takes 20 us;
 the currents are still read between 2 and 4 ms.
+2.20 Clamp bias copies across corners
+-------------------------------------
+
+The two IBCLAMP copies of 0.5 um by 2 um did not track the core over the
+corners, because their length differed from MN1's. They passed 0.66 nA each
+at slow_cold and 7 nA each at fast_hot, against a core unit of 4.2 nA at
+fast_hot, so the clamp's bias alone drew 14 nA in power-down. IBCLAMP is now
+one copy at MN1's 4 um length, half a unit by width (4.7 nA at fast_hot,
+schematic, 1.15 V, PD high). IBCMP is unchanged (5.0 nA at tt, 2.0 nA at
+slow_cold and 21.3 nA at fast_hot, schematic, PD low, 1.15 V).
+
+
+2.21 Reference settling after the start-up boost
+------------------------------------------------
+
+On the 10 us ramp the startup bench reads the reference ready only at
+1.2 V at slow_cold and fast_hot. A copy of that deck with the comparator's
+VREF input behind 100 MOhm of rhigh still reads 1.2 V. At slow_cold VREF
+reaches 0.387 V at 8 us (VSTORE 0.96 V), falls to 0.367 V by 40 us once the
+boost has ended and recovers to 0.372 V by 200 us, so the reference's own
+settling after the boost, and not only the comparator's kick (2.12), keeps
+it outside its 2% band. The boost copies' ratio to the core has not been
+changed, and the row stays open.
 
 3. Clamp and load switch
 ========================
@@ -480,6 +503,190 @@ cycle repeats, and the cold-start transient stops with 'timestep too small'
 in one of these snaps. Without the replica the cold start integrates, with
 PGOOD rising at 1.114 V and a peak of 1.260 V, but the surge, stability and
 offset rows have not been rerun without it. The cold-start rows stay open.
+
+3.12 Replica tail removed
+-------------------------
+
+The replica MR and its mirror are removed, so the clamp's bias holds no
+positive loop. The cold start now runs to its end at every corner, with
+PGOOD rising at 1.1016, 1.0669 and 1.1200 V and peaks of 1.2380, 1.2026 and
+1.2515 V at tt, slow_cold and fast_hot (coldstart bench, schematic), and
+every one of the 18 stability runs gives a figure. The ripple bench gives at
+most 0.033 mV at every feed and corner that gives a figure (3.17).
+
+3.13 First-stage swing without the replica
+------------------------------------------
+
+Without the replica's extra tail current, the pMOS pair held X below VREF
+plus one VSG, about 0.8 V at slow_cold, and M2 could not pass the 12 uA that
+MD needs for 300 uA in MCL. The versions in the following table were run on
+a copy of the surge deck at slow_cold on 1 nF (schematic, trim code 8, to
+1.2 ms).
+
+=============================================================  ===============================
+Change                                                         Result
+=============================================================  ===============================
+replica removed, nothing else                                  VSTORE settles at 1.576 V
+pair 1 um by 8 um, M2 2.5 times wider, 2:1 output mirror       settles at 1.277 V, X at 0.787 V
+nMOS pair, hv nMOS M2 as before                                300 uA at 1.163 V, gate at rest
+                                                               0.585 V, 0.7 uA in MCL at 1.142 V
+nMOS pair, pMOS M2 from X straight into MD (kept)              300 uA at 1.208 V
+=============================================================  ===============================
+
+The nMOS pair lets X swing to within 0.1 V of VSTORE, and the pMOS output
+device carries a defined share of the tail at balance, so MCL rests off.
+
+3.14 Surge peak on 1 nF
+-----------------------
+
+With the pair's tail at half an IBCLAMP, X moves a few mV/us, so the first
+half microsecond of a 300 uA step on 1 nF is carried by the edge paths
+alone. The attempts in the following table were run on the same copy of the
+surge deck on 1 nF (schematic, peak after the step).
+
+The first booster had CK at 0.15 pF, MJU at two IBCLAMP and MTB 1 um wide.
+
+=============================================  =========  =========
+Change                                         slow_cold  tt
+=============================================  =========  =========
+3.13 design with the first booster             1.352 V    1.363 V
+0.1 pF from VSTORE to the tail diode NB        1.317 V    1.308 V
+and CK 0.3 pF                                  1.309 V    1.300 V
+and MJU one IBCLAMP                            1.301 V    1.290 V
+and MTB 0.3 um wide (kept)                     1.297 V    1.285 V
+=============================================  =========  =========
+
+A narrower MTB loads J less, so J falls within the first half microsecond.
+The surge bench then gives 1.2969 V at slow_cold, 1.2847 V at tt and
+1.2829 V at fast_hot on 1 nF (schematic).
+
+The kept booster is sensitive enough to act on any VSTORE rise above about
+2 mV/us once bias-good is high, and it then holds the rise near that rate.
+Below the clamp level this wastes the rectifier's surplus: the cold start on
+1 nF reaches PGOOD after 293 us at tt instead of 100 us. Two ways of keeping
+the booster off below the clamp level were run and dropped, because both
+peaked above 1.3 V at slow_cold: a pMOS gated by X in series with MTB
+(1.312 V) and a slower booster with 1 pF on NB (1.304 V).
+
+3.15 Phase margin on 1 nF
+-------------------------
+
+At half an IBCLAMP of tail current, X is a pole of a few kHz, inside the
+loop's bandwidth on 1 nF, and with M2 drawing its current from VSTORE it
+also gives the store a resonance near 20 kHz at 300 uA. The stability bench
+(schematic) gave the following worst margins on 1 nF. Every run on 1 uF
+gives 77 deg or more.
+
+==================================================  ======================
+Change                                              Worst margin on 1 nF
+==================================================  ======================
+3.13 design                                         8.8 deg (tt, 10 uA)
+0.2 pF from VSTORE to D1, a lead at X               16.3 deg (tt, 10 uA)
+0.1 pF from VSTORE to NB (kept)                     30.1 deg (tt, 300 uA)
+0.3 pF from VSTORE to NB                            24.0 deg (tt, 300 uA)
+==================================================  ======================
+
+The kept design gives 48.2, 48.9 and 30.1 deg at tt, 34.9, 34.4 and 43.3 deg
+at slow_cold and 79.6, 40.0 and 44.6 deg at fast_hot for 100 nA, 10 uA and
+300 uA. The row stays open. A wider margin needs X's pole above the loop's
+crossover, which needs microamperes in the first stage.
+
+The earlier figures of this bench came with a 1 pF capacitor from VSTORE to
+TAP_CLAMP in the bench that the clamp does not have (3.5), now removed. At
+fast_hot, four of the six runs gave no figure. The operating point at the
+found level failed and fell back to a transient one, in which the hold
+inductor is open, and left VSTORE at 0.41 V with the hold source at 1.22 V.
+A node set of 1.2 V on VSTORE cures it.
+
+3.16 Power-down current
+-----------------------
+
+The iq bench gives 84.1 nA at fast_hot, 1.15 V and PD high (75.7 nA at
+1.0 V, schematic), against 50 nA. A copy of the iq deck with one supply
+source for each block splits it as in the following table.
+
+==============================  ==========  ===========
+Branch                          Drawn       Plan
+==============================  ==========  ===========
+reference and bias-good         21.6 nA     8 nA
+clamp amplifier at rest         20.4 nA     8 nA
+MCL at rest                     0.2 nA      5 nA
+divider                         16.2 nA     20 nA
+comparator and its logic        21.8 nA     off
+switch and leakage              2.1 nA      5 nA
+==============================  ==========  ===========
+
+In the clamp amplifier, IBCLAMP's own diode takes 4.7 nA, the tail branch
+and its mirror 8.4 nA, the booster's K bias and its copy 6.2 nA, and
+leakage of the lv output devices about 1 nA. The bias-good inverter's
+pull-down in the clamp was an lv nMOS whose gate drew 3 nA from BGOOD at
+fast_hot, and it is now hv. Halving IBCLAMP (a copy 8 um long) brings the
+amplifier to about 10 nA, but the surge then peaks at 1.3006 V at slow_cold
+and the booster acts on the surge deck's 2.9 mV/us precharge, so it was not
+kept. The reference's three core branches carry 4.2 nA each at fast_hot,
+and reaching 8 nA needs a core unit of about 1.5 nA there, with R1 near
+90 MOhm and the comparator's bias copies tripled to keep IBCMP. That has not
+been done, and the row stays open.
+
+3.17 Store parked at the rising threshold
+-----------------------------------------
+
+With a feed of 1 uA at fast_hot, the ripple bench leaves VSTORE at 1.1065 V
+with TAP_RISE 1.2 mV below VREF (schematic). The comparator's second stage
+sits mid-rail there and draws the whole feed, so the store never reaches
+PGOOD's threshold or the clamp. That run gives no ripple figure, because
+MCL carries none of the feed. The comparator's current near its trip point
+must stay well below the weakest feed for the store to pass the threshold.
+
+3.18 Cold-start bench stopped at fast_hot
+-----------------------------------------
+
+With the booster of 3.14, the cold-start transient at fast_hot stopped with
+'timestep too small' at 124 us, at VSTORE 1.12 V where PGOOD rises, and the
+deck still printed a peak of 1.1199 V from the vectors up to the stop. The
+deck now prints its figures only from a run that reached its end, and runs
+at a maximum step of 0.1 us, with which the fast_hot run reaches its end.
+
+3.19 Clamp level budget at 300 uA
+---------------------------------
+
+The clamp's level at 300 uA is the sum of the terms in the following table,
+taken from the stability bench's level search at trim code 8 and from the
+clampoff bench with 20 samples at each corner (schematic).
+
+===========================================  =========  =========  =========
+Term                                         tt         slow_cold  fast_hot
+===========================================  =========  =========  =========
+level at 100 nA, code 8                      1.2051 V   1.1674 V   1.2191 V
+regulation from 100 nA to 300 uA             42.5 mV    42.2 mV    45.3 mV
+clampoff mean after the 27 C trim            1.2574 V   1.2448 V   1.2539 V
+clampoff sigma                               16.0 mV    14.7 mV    14.1 mV
+clampoff worst of 20 samples                 1.2795 V   1.2684 V   1.2764 V
+===========================================  =========  =========  =========
+
+The regulation term is the loop's answer for MCL's gate travel over its gain,
+measured directly. The sigma holds the trim's quantisation (a uniform half
+step of 11.6 mV at the clamp, 6.7 mV sigma) and the offset term, so the two
+pairs' offsets differ by about 4.8 mV sigma referred to VREF. The worst
+samples stay below the 1.29 V of the budget at every corner. MCL's width and
+the pair's area were not changed for this row.
+
+3.20 Clamp offset runs stopped in ngspice
+-----------------------------------------
+
+The clampoff deck fed the store from an ideal current source, and 7 of the
+first 60 samples stopped with 'timestep too small'. With the reworked clamp
+and a 100 us precharge, one tt sample stopped at 33 us, where bias-good
+releases the edge booster on an 11.5 mV/us ramp. With a 300 us precharge
+three tt samples stopped near 1.01 ms, on the feed's 20 us ramp into the
+store. The feed now comes through 11 kOhm of rppd from a stepped source, as in
+the surge bench, and tt runs all 20 samples. Three samples at slow_cold
+(stops at 352, 566 and 777 us) and one at fast_hot (288 us) still stopped.
+In the slow_cold sample that stopped at 352 us the store was crossing
+PGOOD's rising threshold with the comparator's second stage falling through
+mid-rail, the stop of 2.5. The bench now repeats a run that stops at
+maximum steps of 0.05 and 0.025 us, and at 0.05 us all 60 samples reach
+their end.
 
 4. Load switch and wake
 =======================

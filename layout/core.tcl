@@ -1,0 +1,298 @@
+# ============================================================================
+# core.tcl  Drawn core of rivwake: rectifier and match bank
+# ============================================================================
+# Run in Magic with the kit's rc file from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+# The GDS of each cell is written to build/layout/.
+
+set out_dir [file normalize build/layout]
+file mkdir $out_dir
+
+# ----------------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------------
+
+# Magic's grid is 5 nm; every coordinate is snapped to it.
+proc snap {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc area {x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+}
+
+proc rect_paint {layer x1 y1 x2 y2} {
+    area $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Box centred on (x, y)
+proc pad {layer x y half_w {half_h ""}} {
+    if {$half_h eq ""} { set half_h $half_w }
+    rect_paint $layer [expr {$x - $half_w}] [expr {$y - $half_h}] \
+        [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# Device from the kit's generator, centred on (x, y). The generator puts the
+# lower left corner of the cell at the box, so the instance is moved after.
+proc move_by {dx dy} {
+    if {$dx > 0} { move e [snap $dx]um } elseif {$dx < 0} { move w [snap [expr {-$dx}]]um }
+    if {$dy > 0} { move n [snap $dy]um } elseif {$dy < 0} { move s [snap [expr {-$dy}]]um }
+}
+
+proc device {kind name x y params {flip 0}} {
+    area $x $y $x $y
+    magic::gencell sg13g2::$kind $name {*}$params
+    select cell $name
+    if {$flip} { sideways }
+    lassign [box values] x1 y1 x2 y2
+    move_by [expr {$x - ($x1 + $x2) / 2.0}] [expr {$y - ($y1 + $y2) / 2.0}]
+    select clear
+}
+
+# Stacked via from metal2 or metal3 up to metal5 or TopMetal1, 2 um square
+proc stack {x y from to} {
+    set layers {metal2 metal3 metal4 metal5 metal6}
+    set vias   {via2 via3 via4 via5}
+    set first [lsearch $layers $from]
+    set last  [lsearch $layers $to]
+    for {set i $first} {$i <= $last} {incr i} {
+        pad [lindex $layers $i] $x $y 1.0
+    }
+    for {set i $first} {$i < $last} {incr i} {
+        if {[lindex $vias $i] eq "via5"} {
+            pad via5 $x $y 0.6
+        } else {
+            pad [lindex $vias $i] $x $y 0.8
+        }
+    }
+}
+
+proc port_label {name layer x y} {
+    area $x $y $x $y
+    label $name c $layer
+}
+
+proc pin_label {name layer x y index} {
+    port_label $name $layer $x $y
+    port make $index
+}
+
+# ----------------------------------------------------------------------------
+# Rectifier stage
+# ----------------------------------------------------------------------------
+# Column pitch equals the PMOS nwell width, so the nwells of one stage merge
+# and every device sits in its own guard ring (substrate or nwell tie).
+set pitch    2.45
+set fet      {w 1.5 l 0.13 nf 1 guard 1}
+
+# Cell-relative pin places of the generated single-finger device
+set sd_x     0.255
+set strip_w  0.13
+set gate_y   0.97
+
+# NMOS row at y0, PMOS row above it. Buses are metal3, 0.5 um wide at 1 um
+# pitch: drains and sources below the NMOS and above the PMOS, gates between.
+set pmos_dy  7.5
+proc bus_y {y0 name} {
+    global pmos_dy
+    set table [dict create \
+        vlo -3.5 inn_low -4.5 inp_low -5.5 vss -6.5 \
+        inp_gate 2.5 inn_gate 3.5 \
+        vhi [expr {$pmos_dy + 3.0}] inn_high [expr {$pmos_dy + 4.0}] \
+        inp_high [expr {$pmos_dy + 5.0}]]
+    return [expr {$y0 + [dict get $table $name]}]
+}
+
+proc hbus {y x1 x2} {
+    rect_paint metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Metal2 riser from a device pin at (x, y_pin) to a bus, via1 and via2
+proc riser {x y_pin y_bus {half 0.13}} {
+    rect_paint metal2 [expr {$x - $half}] [expr {min($y_pin, $y_bus) - 0.15}] \
+        [expr {$x + $half}] [expr {max($y_pin, $y_bus) + 0.15}]
+    pad via2 $x $y_bus $half 0.15
+}
+
+proc pin_via {x y {half_w 0.13} {half_h 0.15}} {
+    pad via1 $x $y $half_w $half_h
+}
+
+# Dummy: drain, source and gate strapped to its own ring in metal1
+proc tie_dummy {xc yc} {
+    rect_paint metal1 [expr {$xc - 0.845}] [expr {$yc - 0.2}] [expr {$xc - 0.125}] [expr {$yc + 0.2}]
+    rect_paint metal1 [expr {$xc + 0.125}] [expr {$yc - 0.2}] [expr {$xc + 0.845}] [expr {$yc + 0.2}]
+    rect_paint metal1 [expr {$xc - 0.1}] [expr {$yc + 0.865}] [expr {$xc + 0.1}] [expr {$yc + 1.42}]
+}
+
+# One Kotani stage; rf_side says where the input straps end in their pads
+proc stage {tag x0 y0 separate_vss rf_side} {
+    global pitch fet sd_x gate_y pmos_dy
+    set yp [expr {$y0 + $pmos_dy}]
+    set x_left  [expr {$x0 - 1.0}]
+    set x_right [expr {$x0 + 6 * $pitch + 1.0}]
+    for {set k 0} {$k < 6} {incr k} { set xc($k) [expr {$x0 + $pitch / 2.0 + $k * $pitch}] }
+
+    # NMOS row: dummy, M1, M2 (mirrored), dummy
+    device sg13_lv_nmos ${tag}_nd0 $xc(1) $y0 $fet
+    device sg13_lv_nmos ${tag}_n1  $xc(2) $y0 $fet
+    device sg13_lv_nmos ${tag}_n2  $xc(3) $y0 $fet 1
+    device sg13_lv_nmos ${tag}_nd1 $xc(4) $y0 $fet
+    tie_dummy $xc(1) $y0
+    tie_dummy $xc(4) $y0
+
+    # PMOS row, common centroid A B B A with dummies: A is M3, B is M4
+    device sg13_lv_pmos ${tag}_pd0 $xc(0) $yp $fet
+    device sg13_lv_pmos ${tag}_p3a $xc(1) $yp $fet
+    device sg13_lv_pmos ${tag}_p4a $xc(2) $yp $fet
+    device sg13_lv_pmos ${tag}_p4b $xc(3) $yp $fet 1
+    device sg13_lv_pmos ${tag}_p3b $xc(4) $yp $fet 1
+    device sg13_lv_pmos ${tag}_pd1 $xc(5) $yp $fet
+    tie_dummy $xc(0) $yp
+    tie_dummy $xc(5) $yp
+
+    # buses
+    set bus_x1 [expr {$x_left - 0.3}]
+    set bus_x2 [expr {$x_right + 0.3}]
+    foreach name {vlo inn_low inp_low inp_gate inn_gate vhi inn_high inp_high} {
+        hbus [bus_y $y0 $name] $bus_x1 $bus_x2
+    }
+    if {$separate_vss} { hbus [bus_y $y0 vss] $bus_x1 $bus_x2 }
+
+    # ring ties: a metal1 strip joins the rings of a row, via1 at each gap
+    set ring_x1 [expr {$xc(1) - 0.845}]
+    set ring_x2 [expr {$xc(4) + 0.845}]
+    rect_paint metal1 $ring_x1 [expr {$y0 - 2.2}] $ring_x2 [expr {$y0 - 1.26}]
+    set tie_bus [expr {$separate_vss ? "vss" : "vlo"}]
+    foreach k {1 2 3} {
+        set x [expr {$xc($k) + $pitch / 2.0}]
+        pin_via $x [expr {$y0 - 1.8}] 0.15 0.15
+        riser $x [expr {$y0 - 1.8}] [bus_y $y0 $tie_bus] 0.15
+    }
+    set ring_x1 [expr {$xc(0) - 0.845}]
+    set ring_x2 [expr {$xc(5) + 0.845}]
+    rect_paint metal1 $ring_x1 [expr {$yp + 1.26}] $ring_x2 [expr {$yp + 2.2}]
+    foreach k {0 1 2 3 4} {
+        set x [expr {$xc($k) + $pitch / 2.0}]
+        pin_via $x [expr {$yp + 1.8}] 0.15 0.15
+        riser $x [expr {$yp + 1.8}] [bus_y $y0 vhi] 0.15
+    }
+
+    # NMOS pins: M1 drain INN, gate INP; M2 mirrored, drain INP, gate INN
+    foreach {k drain_side drain gate} {2 -1 inn_low inp_gate 3 1 inp_low inn_gate} {
+        set xd [expr {$xc($k) + $drain_side * $sd_x}]
+        set xs [expr {$xc($k) - $drain_side * $sd_x}]
+        pin_via $xd $y0
+        riser $xd $y0 [bus_y $y0 $drain]
+        pin_via $xs $y0
+        riser $xs $y0 [bus_y $y0 vlo]
+        pin_via $xc($k) [expr {$y0 + $gate_y}] 0.15 0.1
+        riser $xc($k) [expr {$y0 + $gate_y}] [bus_y $y0 $gate] 0.15
+    }
+
+    # PMOS pins, gates from the lower pad
+    foreach {k drain_side drain gate} {1 -1 inn_high inp_gate 2 -1 inp_high inn_gate \
+                                       3 1 inp_high inn_gate 4 1 inn_high inp_gate} {
+        set xd [expr {$xc($k) + $drain_side * $sd_x}]
+        set xs [expr {$xc($k) - $drain_side * $sd_x}]
+        pin_via $xd $yp
+        riser $xd $yp [bus_y $y0 $drain]
+        pin_via $xs $yp
+        riser $xs $yp [bus_y $y0 vhi]
+        pin_via $xc($k) [expr {$yp - $gate_y}] 0.15 0.1
+        riser $xc($k) [expr {$yp - $gate_y}] [bus_y $y0 $gate] 0.15
+    }
+
+    # input straps, INP at the left and INN at the right, with their pads
+    if {$rf_side eq "low"} {
+        set y_pad [expr {$y0 - 10.0}]
+    } else {
+        set y_pad [expr {$yp + 9.0}]
+    }
+    foreach {x names} [list $x_left {inp_low inp_gate inp_high} $x_right {inn_low inn_gate inn_high}] {
+        rect_paint metal2 [expr {$x - 0.2}] [expr {min($y_pad, [bus_y $y0 inp_low]) - 0.2}] \
+            [expr {$x + 0.2}] [expr {max($y_pad, [bus_y $y0 inp_high]) + 0.2}]
+        foreach name $names { pad via2 $x [bus_y $y0 $name] 0.2 0.15 }
+    }
+    return [list $x_left $x_right $y_pad]
+}
+
+# ----------------------------------------------------------------------------
+# rect: two stages on one axis, coupling capacitors mirrored between them
+# ----------------------------------------------------------------------------
+# Stage 1 sits above the coupling pair and stage 2 below it, so RFP and RFN,
+# INP2 and INN2 are mirror images about x = 7.35 um. The stage and output
+# capacitors sit left and right.
+
+load rect
+set cap_large {w 35 l 35 lmax 40 wmax 40}
+set cap_small {w 20 l 20}
+set axis [expr {3 * $pitch}]
+
+lassign [stage s1 0 0 0 low] s1_left s1_right s1_pad
+set y2 -58.0
+lassign [stage s2 0 $y2 1 high] s2_left s2_right s2_pad
+
+# coupling pair: top plate on the stage-1 input, bottom plate on stage 2
+set cap_y -25.0
+device cap_cmim ccplp [expr {$axis - 11.5}] $cap_y $cap_small
+device cap_cmim ccpln [expr {$axis + 11.5}] $cap_y $cap_small
+foreach x [list $s1_left $s1_right] {
+    stack $x $s1_pad metal2 metal6
+    rect_paint metal6 [expr {$x - 1.0}] [expr {$cap_y + 9.5}] [expr {$x + 1.0}] $s1_pad
+}
+foreach x [list $s2_left $s2_right] {
+    stack $x $s2_pad metal2 metal5
+    rect_paint metal5 [expr {$x - 1.0}] $s2_pad [expr {$x + 1.0}] [expr {$cap_y - 10.4}]
+}
+
+# stage capacitor: MID from stage 1 (vhi) and stage 2 (vlo) on TopMetal1
+set cstage_x -35.0
+device cap_cmim ccstage $cstage_x $cap_y $cap_large
+foreach y [list [bus_y 0 vhi] [bus_y $y2 vlo]] {
+    hbus $y -8.0 [expr {$s1_left - 0.3}]
+    stack -7.0 $y metal3 metal6
+    rect_paint metal6 [expr {$cstage_x - 1.0}] [expr {$y - 1.0}] -6.0 [expr {$y + 1.0}]
+}
+rect_paint metal6 [expr {$cstage_x - 1.0}] [expr {$cap_y + 17.0}] [expr {$cstage_x + 1.0}] [expr {[bus_y 0 vhi] + 1.0}]
+rect_paint metal6 [expr {$cstage_x - 1.0}] [expr {[bus_y $y2 vlo] - 1.0}] [expr {$cstage_x + 1.0}] [expr {$cap_y - 17.0}]
+
+# VSS of both stages onto the bottom plate of the stage capacitor
+set vss_x -25.0
+foreach {y reach} [list [bus_y 0 vlo] -11.0 [bus_y $y2 vss] -13.0] {
+    hbus $y [expr {$reach - 1.0}] [expr {$s1_left - 0.3}]
+    stack $reach $y metal3 metal5
+}
+rect_paint metal5 [expr {$vss_x - 1.0}] [expr {[bus_y 0 vlo] - 1.0}] -10.0 [expr {[bus_y 0 vlo] + 1.0}]
+rect_paint metal5 [expr {$vss_x - 1.0}] [expr {$cap_y + 17.9}] [expr {$vss_x + 1.0}] [expr {[bus_y 0 vlo] + 1.0}]
+rect_paint metal5 [expr {$vss_x - 1.0}] [expr {[bus_y $y2 vss] - 1.0}] -12.0 [expr {[bus_y $y2 vss] + 1.0}]
+rect_paint metal5 [expr {$vss_x - 1.0}] [expr {[bus_y $y2 vss] - 1.0}] [expr {$vss_x + 1.0}] [expr {$cap_y - 17.9}]
+
+# output capacitor: VSTORE on TopMetal1, VSS of stage 2 on metal5
+set cout_x 50.0
+device cap_cmim ccout $cout_x $cap_y $cap_large
+set y [bus_y $y2 vhi]
+hbus $y [expr {$s1_right + 0.3}] 23.0
+stack 22.0 $y metal3 metal6
+rect_paint metal6 21.0 [expr {$y - 1.0}] 46.0 [expr {$y + 1.0}]
+rect_paint metal6 44.0 [expr {$y - 1.0}] 46.0 [expr {$cap_y - 17.0}]
+set y [bus_y $y2 vss]
+hbus $y [expr {$s1_right + 0.3}] 26.0
+stack 25.0 $y metal3 metal5
+rect_paint metal5 24.0 [expr {$y - 1.0}] 56.0 [expr {$y + 1.0}]
+rect_paint metal5 54.0 [expr {$y - 1.0}] 56.0 [expr {$cap_y - 17.9}]
+
+# ports and probed nets
+pin_label RFP    metal3 [expr {$s1_left - 0.1}]  [bus_y 0 inp_gate] 1
+pin_label RFN    metal3 [expr {$s1_right + 0.1}] [bus_y 0 inn_gate] 2
+pin_label VSTORE metal3 20.0 [bus_y $y2 vhi] 3
+pin_label VSS    metal3 -5.0 [bus_y 0 vlo] 4
+port_label MID   metal3 -5.0 [bus_y 0 vhi]
+port_label INP2  metal3 [expr {$s2_left - 0.1}]  [bus_y $y2 inp_gate]
+port_label INN2  metal3 [expr {$s2_right + 0.1}] [bus_y $y2 inn_gate]
+
+select top cell
+gds write $out_dir/rect.gds
+
+quit -noprompt

@@ -40,11 +40,11 @@ proc move_by {dx dy} {
     if {$dy > 0} { move n [snap $dy]um } elseif {$dy < 0} { move s [snap [expr {-$dy}]]um }
 }
 
-proc device {kind name x y params {flip 0}} {
+proc device {kind name x y params {flips {}}} {
     area $x $y $x $y
     magic::gencell sg13g2::$kind $name {*}$params
     select cell $name
-    if {$flip} { sideways }
+    foreach flip $flips { $flip }
     lassign [box values] x1 y1 x2 y2
     move_by [expr {$x - ($x1 + $x2) / 2.0}] [expr {$y - ($y1 + $y2) / 2.0}]
     select clear
@@ -84,7 +84,10 @@ proc pin_label {name layer x y index} {
 # Column pitch equals the PMOS nwell width, so the nwells of one stage merge
 # and every device sits in its own guard ring (substrate or nwell tie).
 set pitch    2.45
-set fet      {w 1.5 l 0.13 nf 1 guard 1}
+# Vias are drawn here, not by the generator: its gate via on the contact
+# away from the gate buses would face the drain risers, and its source and
+# drain vias run too close to the gate via.
+set fet      {w 1.5 l 0.13 nf 1 guard 1 viagate 0 viasrc 0 viadrn 0}
 
 # Cell-relative pin places of the generated single-finger device
 set sd_x     0.255
@@ -108,10 +111,13 @@ proc hbus {y x1 x2} {
     rect_paint metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
-# Metal2 riser from a device pin at (x, y_pin) to a bus, via1 and via2
-proc riser {x y_pin y_bus {half 0.13}} {
-    rect_paint metal2 [expr {$x - $half}] [expr {min($y_pin, $y_bus) - 0.15}] \
-        [expr {$x + $half}] [expr {max($y_pin, $y_bus) + 0.15}]
+# Metal2 riser from a device pin at (x, y_pin) to a bus, with its via2
+proc riser {x y_pin y_bus {half 0.13} {pin_end 0.15}} {
+    set y1 [expr {min($y_pin, $y_bus)}]
+    set y2 [expr {max($y_pin, $y_bus)}]
+    set y1 [expr {$y1 == $y_pin ? $y1 - $pin_end : $y1 - 0.15}]
+    set y2 [expr {$y2 == $y_pin ? $y2 + $pin_end : $y2 + 0.15}]
+    rect_paint metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
     pad via2 $x $y_bus $half 0.15
 }
 
@@ -119,11 +125,22 @@ proc pin_via {x y {half_w 0.13} {half_h 0.15}} {
     pad via1 $x $y $half_w $half_h
 }
 
+# Both gate contacts of a device get the metal1 that the generator draws
+# with a gate via, for the minimum area and the via1 enclosure.
+proc gate_pads {xc yc} {
+    global gate_y
+    foreach side {1 -1} {
+        pad metal1 $xc [expr {$yc + $side * $gate_y}] 0.215 0.105
+    }
+}
+
 # Dummy: drain, source and gate strapped to its own ring in metal1
-proc tie_dummy {xc yc} {
+proc tie_dummy {xc yc gate_dy} {
     rect_paint metal1 [expr {$xc - 0.845}] [expr {$yc - 0.2}] [expr {$xc - 0.125}] [expr {$yc + 0.2}]
     rect_paint metal1 [expr {$xc + 0.125}] [expr {$yc - 0.2}] [expr {$xc + 0.845}] [expr {$yc + 0.2}]
-    rect_paint metal1 [expr {$xc - 0.1}] [expr {$yc + 0.865}] [expr {$xc + 0.1}] [expr {$yc + 1.42}]
+    set y_pad  [expr {$yc + $gate_dy * 0.865}]
+    set y_ring [expr {$yc + $gate_dy * 1.42}]
+    rect_paint metal1 [expr {$xc - 0.1}] [expr {min($y_pad, $y_ring)}] [expr {$xc + 0.1}] [expr {max($y_pad, $y_ring)}]
 }
 
 # One Kotani stage; rf_side says where the input straps end in their pads
@@ -137,20 +154,23 @@ proc stage {tag x0 y0 separate_vss rf_side} {
     # NMOS row: dummy, M1, M2 (mirrored), dummy
     device sg13_lv_nmos ${tag}_nd0 $xc(1) $y0 $fet
     device sg13_lv_nmos ${tag}_n1  $xc(2) $y0 $fet
-    device sg13_lv_nmos ${tag}_n2  $xc(3) $y0 $fet 1
+    device sg13_lv_nmos ${tag}_n2  $xc(3) $y0 $fet sideways
     device sg13_lv_nmos ${tag}_nd1 $xc(4) $y0 $fet
-    tie_dummy $xc(1) $y0
-    tie_dummy $xc(4) $y0
+    foreach k {1 2 3 4} { gate_pads $xc($k) $y0 }
+    tie_dummy $xc(1) $y0 1
+    tie_dummy $xc(4) $y0 1
 
-    # PMOS row, common centroid A B B A with dummies: A is M3, B is M4
-    device sg13_lv_pmos ${tag}_pd0 $xc(0) $yp $fet
-    device sg13_lv_pmos ${tag}_p3a $xc(1) $yp $fet
-    device sg13_lv_pmos ${tag}_p4a $xc(2) $yp $fet
-    device sg13_lv_pmos ${tag}_p4b $xc(3) $yp $fet 1
-    device sg13_lv_pmos ${tag}_p3b $xc(4) $yp $fet 1
-    device sg13_lv_pmos ${tag}_pd1 $xc(5) $yp $fet
-    tie_dummy $xc(0) $yp
-    tie_dummy $xc(5) $yp
+    # PMOS row, common centroid A B B A with dummies: A is M3, B is M4. The
+    # row is upside down so that the generator's gate via faces the gate buses.
+    device sg13_lv_pmos ${tag}_pd0 $xc(0) $yp $fet upsidedown
+    device sg13_lv_pmos ${tag}_p3a $xc(1) $yp $fet upsidedown
+    device sg13_lv_pmos ${tag}_p4a $xc(2) $yp $fet upsidedown
+    device sg13_lv_pmos ${tag}_p4b $xc(3) $yp $fet {upsidedown sideways}
+    device sg13_lv_pmos ${tag}_p3b $xc(4) $yp $fet {upsidedown sideways}
+    device sg13_lv_pmos ${tag}_pd1 $xc(5) $yp $fet upsidedown
+    foreach k {0 1 2 3 4 5} { gate_pads $xc($k) $yp }
+    tie_dummy $xc(0) $yp -1
+    tie_dummy $xc(5) $yp -1
 
     # buses
     set bus_x1 [expr {$x_left - 0.3}]
@@ -167,7 +187,7 @@ proc stage {tag x0 y0 separate_vss rf_side} {
     set tie_bus [expr {$separate_vss ? "vss" : "vlo"}]
     foreach k {1 2 3} {
         set x [expr {$xc($k) + $pitch / 2.0}]
-        pin_via $x [expr {$y0 - 1.8}] 0.15 0.15
+        pin_via $x [expr {$y0 - 1.8}] 0.2 0.2
         riser $x [expr {$y0 - 1.8}] [bus_y $y0 $tie_bus] 0.15
     }
     set ring_x1 [expr {$xc(0) - 0.845}]
@@ -175,7 +195,7 @@ proc stage {tag x0 y0 separate_vss rf_side} {
     rect_paint metal1 $ring_x1 [expr {$yp + 1.26}] $ring_x2 [expr {$yp + 2.2}]
     foreach k {0 1 2 3 4} {
         set x [expr {$xc($k) + $pitch / 2.0}]
-        pin_via $x [expr {$yp + 1.8}] 0.15 0.15
+        pin_via $x [expr {$yp + 1.8}] 0.2 0.2
         riser $x [expr {$yp + 1.8}] [bus_y $y0 vhi] 0.15
     }
 
@@ -187,8 +207,8 @@ proc stage {tag x0 y0 separate_vss rf_side} {
         riser $xd $y0 [bus_y $y0 $drain]
         pin_via $xs $y0
         riser $xs $y0 [bus_y $y0 vlo]
-        pin_via $xc($k) [expr {$y0 + $gate_y}] 0.15 0.1
-        riser $xc($k) [expr {$y0 + $gate_y}] [bus_y $y0 $gate] 0.15
+        pin_via $xc($k) [expr {$y0 + $gate_y}] 0.1 0.1
+        riser $xc($k) [expr {$y0 + $gate_y}] [bus_y $y0 $gate] 0.15 0.1
     }
 
     # PMOS pins, gates from the lower pad
@@ -200,8 +220,8 @@ proc stage {tag x0 y0 separate_vss rf_side} {
         riser $xd $yp [bus_y $y0 $drain]
         pin_via $xs $yp
         riser $xs $yp [bus_y $y0 vhi]
-        pin_via $xc($k) [expr {$yp - $gate_y}] 0.15 0.1
-        riser $xc($k) [expr {$yp - $gate_y}] [bus_y $y0 $gate] 0.15
+        pin_via $xc($k) [expr {$yp - $gate_y}] 0.1 0.1
+        riser $xc($k) [expr {$yp - $gate_y}] [bus_y $y0 $gate] 0.15 0.1
     }
 
     # input straps, INP at the left and INN at the right, with their pads

@@ -20,7 +20,7 @@ CROSSINGS   := signoff/runs/crossings.toml
 CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
 .PHONY: all build netlists coil main test unit signoff clean \
-        long-rf-vout long-main rf-step crossings
+        long-rf-vout long-main rf-step crossings layout pictures drawn
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -93,6 +93,47 @@ crossings: build
 	signoff sim $(CROSSINGS) iq switch \
 	    --corner fast_hot_low -j 2 --out build/signoff/crossings_low || status=1; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Drawn core, outside CI until the switch-over
+# ----------------------------------------------------------------------------
+
+MAGIC       ?= magic
+MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN       := rect
+LAYOUTS     := $(patsubst %,build/layout/%.gds,$(DRAWN))
+LVS_NETS    := $(patsubst %,build/layout/%.spice,$(DRAWN))
+PICTURES    := $(patsubst %,doc/layout_%.png,$(DRAWN))
+DRAWN_CONFIGS := $(wildcard signoff/drawn/*.toml)
+
+layout: $(LAYOUTS) $(LVS_NETS)
+	@status=0; for gds in $(LAYOUTS); do \
+	    echo "=== rules $$gds"; \
+	    $(PYTHON) layout/rules.py $$gds || status=1; \
+	done; exit $$status
+
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
+	    > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds written"; exit 1; }; done
+
+# The layout is compared with the schematic less its wire-load estimates,
+# which stand for the wiring that the layout draws.
+build/layout/%.spice: build/xschem/%.spice
+	@mkdir -p $(@D)
+	grep -v ' cparasitic ' $< > $@
+
+pictures: $(PICTURES)
+
+doc/layout_%.png: build/layout/%.gds layout/snapshot.py
+	$(PYTHON) layout/snapshot.py $< $@
+
+drawn: build layout
+	@status=0; for config in $(DRAWN_CONFIGS); do \
+	    echo "=== signoff run $$config"; \
+	    signoff run $$config -j 2 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -726,3 +726,56 @@ after PD rose. With PD high for only 10 us that read 0.093 V at tt, which is
 the tail of 1.19 V decaying through 100 kOhm and 20 pF, not a switch left
 on. The bench now checks that the switch's gate stays within 0.1 V of
 VSTORE from 1 us after PD rises, and that VOUT is below 0.1 V when PD falls.
+
+5. Layout
+=========
+
+The rectifier is drawn by ``layout/core.tcl`` in Magic with the kit's device
+generators, and ``make layout`` writes ``build/layout/rect.gds``. Each stage
+has its NMOS pair between two dummies and its PMOS pair as A B B A between
+two dummies, every device in its own guard ring. The two stages share one
+vertical axis, with the coupling pair mirrored between them, so that RFP
+and RFN (and INP2 and INN2) are mirror images. The stage and output
+capacitors sit at the sides and are reached on TopMetal1 (top plate) and
+Metal5 (bottom plate). Figure 1 is written by ``make pictures``.
+
+.. figure:: layout_rect.png
+
+   Figure 1. Drawn rectifier (``build/layout/rect.gds``).
+
+The drawn configuration ``signoff/drawn/rect.toml`` compares the layout
+with the rectifier schematic less its seven wire-load estimates
+(``build/layout/rect.spice``), because the layout now draws that wiring.
+The match bank is not drawn yet.
+
+5.1 Devices placed by their corner
+----------------------------------
+
+The first extraction shorted RFP, RFN and VSTORE to the substrate. The
+generator places a new cell with its lower left corner at the box, not its
+origin, so every device sat half a cell up and right of its wiring. Each
+instance is now moved after placement so that its centre lands on the
+intended point.
+
+5.2 Generator vias against the risers
+-------------------------------------
+
+The first DRC run gave 28 Metal2 area errors (M2.d) and 72 Metal2 space
+errors (M2.b). The generator puts a via1 and a small Metal2 patch on both
+gate contacts and on every source and drain, and the risers to the buses
+passed 0.025 um from the patch on the far gate contact. Leaving the lower
+gate contact off (``botc 0``) instead gave pSD enclosure errors (pSD.i,
+pSD.j), because the generator then trims the implant on that side. The
+generator now draws no vias (``viagate 0 viasrc 0 viadrn 0``). The script
+places one via on the gate contact that faces the gate buses and one on
+each source and drain, and pads both gate contacts with the Metal1 that
+the generator draws beside a gate via (M1.d, V1.c). The PMOS rows are drawn
+upside down so that their gate contact faces the gate buses. DRC in the
+kit's KLayout deck then gave no error.
+
+5.3 Wire-load estimates in the LVS netlist
+------------------------------------------
+
+LVS refused the schematic netlist because its cparasitic wire loads are
+ideal elements that cannot be drawn. ``make layout`` writes the LVS netlist
+from the schematic's netlist without those lines.

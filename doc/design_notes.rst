@@ -779,3 +779,19 @@ kit's KLayout deck then gave no error.
 LVS refused the schematic netlist because its cparasitic wire loads are
 ideal elements that cannot be drawn. ``make layout`` writes the LVS netlist
 from the schematic's netlist without those lines.
+
+5.4 RF nodes heavier than their estimate
+----------------------------------------
+
+The extracted rectifier loads RFP with 22 fF and RFN with 24 fF (sum of
+the capacitances on each net in ``build/extracted/rect.spice``, 9 fF of it
+to VSS and 6.5 fF between the two), where the schematic carried 2 fF each.
+The input straps, the three buses of each net and the TopMetal1 run to the
+coupling pair make up most of it. With this netlist the rect bench picks
+bank code 0, the lowest capacitance, at tt, slow_cold and fast_hot, so the
+bank has no step left below its optimum. The rectified current still meets
+its row: 17.90 uA at tt, 12.22 uA at slow_cold and 19.61 uA at fast_hot
+(``rect`` bench, extracted rectifier, ``signoff run
+signoff/drawn/rect.toml``). The fixed pair of the bank should be made
+smaller before the switch-over, and the bank's span checked again on the
+whole chain.

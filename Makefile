@@ -100,7 +100,7 @@ crossings: build
 
 MAGIC       ?= magic
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN       := rect
+DRAWN       := rect capbank
 LAYOUTS     := $(patsubst %,build/layout/%.gds,$(DRAWN))
 LVS_NETS    := $(patsubst %,build/layout/%.spice,$(DRAWN))
 PICTURES    := $(patsubst %,doc/layout_%.png,$(DRAWN))
@@ -117,6 +117,7 @@ $(LAYOUTS) &: layout/core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
 	    > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds written"; exit 1; }; done
+	for gds in $(LAYOUTS); do $(PYTHON) layout/rhigh_layers.py $$gds || exit 1; done
 
 # The layout is compared with the schematic less its wire-load estimates,
 # which stand for the wiring that the layout draws.

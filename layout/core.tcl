@@ -315,4 +315,178 @@ port_label INN2  metal3 [expr {$s2_right + 0.1}] [bus_y $y2 inn_gate]
 select top cell
 gds write $out_dir/rect.gds
 
+# ----------------------------------------------------------------------------
+# capbank: caps on RFP at the left, caps on RFN at the right, switches on
+# the axis, rhigh fields at both sides
+# ----------------------------------------------------------------------------
+
+set switch   {w 5 l 0.13 nf 1 guard 1 viagate 0 viasrc 0 viadrn 0}
+set sw_gate  2.72
+set sw_ring  3.01
+set cap_x    17.0
+set rf_x     25.0
+set res_pitch 3.0
+
+proc cap_params {size} { return [list w $size l $size] }
+
+# Switch row of count single-finger devices, mirrored in pairs; returns the
+# drain (X), source (Y), gate and VSS bus heights
+proc switch_row {tag yr count} {
+    global pitch switch sw_gate sw_ring sd_x
+    set y_x [expr {$yr - $sw_gate - 1.5}]
+    set y_y [expr {$y_x - 1.0}]
+    set y_g [expr {$yr + $sw_ring + 1.5}]
+    set y_v [expr {$y_g + 1.0}]
+    set half [expr {($count - 1) / 2.0}]
+    set x_first [expr {-$half * $pitch}]
+    set x_last  [expr {$half * $pitch}]
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {($k - $half) * $pitch}]
+        set side [expr {$k % 2 ? 1 : -1}]
+        device sg13_lv_nmos ${tag}_m$k $x $yr $switch [expr {$k % 2 ? "sideways" : ""}]
+        foreach dy [list $sw_gate [expr {-$sw_gate}]] {
+            pad metal1 $x [expr {$yr + $dy}] 0.215 0.105
+        }
+        set xd [expr {$x + $side * $sd_x}]
+        set xs [expr {$x - $side * $sd_x}]
+        pin_via $xd $yr
+        riser $xd $yr $y_x
+        pin_via $xs $yr
+        riser $xs $yr $y_y
+        pin_via $x [expr {$yr + $sw_gate}] 0.1 0.1
+        riser $x [expr {$yr + $sw_gate}] $y_g 0.15 0.1
+    }
+    rect_paint metal1 [expr {$x_first - 0.845}] [expr {$yr + $sw_ring}] \
+        [expr {$x_last + 0.845}] [expr {$yr + $sw_ring + 0.94}]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set x [expr {($k - $half) * $pitch + $pitch / 2.0}]
+        pin_via $x [expr {$yr + $sw_ring + 0.54}] 0.2 0.2
+        riser $x [expr {$yr + $sw_ring + 0.54}] $y_v 0.15
+    }
+    hbus $y_x -13.0 [expr {$x_last + 0.5}]
+    hbus $y_y [expr {$x_first - 0.5}] 13.0
+    hbus $y_g [expr {$x_first - 0.5}] [expr {$x_last + 0.5}]
+    hbus $y_v [expr {$x_first - 0.5}] [expr {$x_last + 0.5}]
+    return [list $y_x $y_y $y_g $y_v]
+}
+
+# Left cap: top plate on RFP, bottom plate on the net at y_net (metal5)
+proc left_cap {name size y_row y_net} {
+    global cap_x rf_x
+    set x [expr {-$cap_x}]
+    device cap_cmim $name $x $y_row [cap_params $size]
+    rect_paint metal6 [expr {-$rf_x}] [expr {$y_row - 1.0}] $x [expr {$y_row + 1.0}]
+    stack -12.0 $y_net metal3 metal5
+    rect_paint metal5 [expr {$x - 1.0}] [expr {$y_net - 1.0}] -12.0 [expr {$y_net + 1.0}]
+    rect_paint metal5 [expr {$x - 1.0}] [expr {$y_net - 1.0}] [expr {$x + 1.0}] $y_row
+}
+
+# Right cap: top plate on the net at y_net (TopMetal1), bottom plate on RFN
+proc right_cap {name size y_row y_net} {
+    global cap_x rf_x
+    set x $cap_x
+    device cap_cmim $name $x $y_row [cap_params $size]
+    stack 12.0 $y_net metal3 metal6
+    # one block up to the plate: an L would leave a TopMetal1 notch (TM1.b)
+    rect_paint metal6 11.0 [expr {$y_net - 1.0}] [expr {$x + 1.0}] $y_row
+    rect_paint metal5 $x [expr {$y_row - 1.0}] $rf_x [expr {$y_row + 1.0}]
+    stack $rf_x $y_row metal5 metal6
+}
+
+load capbank
+
+# fixed pair: C1 RFP to MID, C2 MID to RFN, MID joined on the axis
+set y_fixed 0.0
+device cap_cmim cbank1 [expr {-$cap_x}] $y_fixed [cap_params 7.0]
+device cap_cmim cbank2 $cap_x $y_fixed [cap_params 7.0]
+rect_paint metal6 [expr {-$rf_x}] [expr {$y_fixed - 1.0}] [expr {-$cap_x}] [expr {$y_fixed + 1.0}]
+rect_paint metal5 [expr {-$cap_x + 3.5}] [expr {$y_fixed - 1.0}] 1.0 [expr {$y_fixed + 1.0}]
+rect_paint metal6 -1.0 [expr {$y_fixed - 1.0}] [expr {$cap_x - 2.5}] [expr {$y_fixed + 1.0}]
+stack 0.0 $y_fixed metal4 metal6
+rect_paint metal5 $cap_x [expr {$y_fixed - 1.0}] $rf_x [expr {$y_fixed + 1.0}]
+stack $rf_x $y_fixed metal5 metal6
+
+# switched units, 1, 2 and 4
+set rows {}
+foreach {unit size count y_row} {0 3.4 2 -14.0 1 4.8 4 -30.0 2 6.8 8 -46.0} {
+    lassign [switch_row sw$unit $y_row $count] y_x y_y y_g y_v
+    left_cap  cx$unit $size $y_row $y_x
+    right_cap cy$unit $size $y_row $y_y
+    lappend rows $unit $y_x $y_y $y_g $y_v
+}
+
+# RF buses on TopMetal1
+set y_top    [expr {$y_fixed + 4.5}]
+set y_bottom [expr {-46.0 - 4.5}]
+rect_paint metal6 [expr {-$rf_x - 1.0}] $y_bottom [expr {-$rf_x + 1.0}] $y_top
+rect_paint metal6 [expr {$rf_x - 1.0}] $y_bottom [expr {$rf_x + 1.0}] $y_top
+
+# rhigh fields: MID and the X nets at the left, the Y nets at the right.
+# The net of the highest row takes the outermost resistor, so that no metal4
+# drop crosses another net's run.
+set res_y    [expr {$y_bottom - 10.0 - 81.17}]
+set res_top  [expr {$res_y + 80.24}]
+set res_bot  [expr {$res_y - 80.24}]
+set left  [list 0.0 [expr {-$rf_x - 4.0 - 3 * $res_pitch}] \
+    [lindex $rows 1] [expr {-$rf_x - 4.0 - 2 * $res_pitch}] \
+    [lindex $rows 6] [expr {-$rf_x - 4.0 - 1 * $res_pitch}] \
+    [lindex $rows 11] [expr {-$rf_x - 4.0}]]
+set right [list [lindex $rows 2] [expr {$rf_x + 4.0 + 2 * $res_pitch}] \
+    [lindex $rows 7] [expr {$rf_x + 4.0 + 1 * $res_pitch}] \
+    [lindex $rows 12] [expr {$rf_x + 4.0}]]
+set index 0
+set res_x {}
+foreach {y_net x_res} $left {
+    set from [expr {$y_net == 0.0 ? 0.0 : -12.0}]
+    device rhigh rbank[incr index] $x_res $res_y {w 0.5 l 160 bar 0}
+    rect_paint metal4 $x_res [expr {$y_net - 0.25}] $from [expr {$y_net + 0.25}]
+    rect_paint metal4 [expr {$x_res - 0.25}] $res_top [expr {$x_res + 0.25}] [expr {$y_net + 0.25}]
+    lappend res_x $x_res
+}
+foreach {y_net x_res} $right {
+    device rhigh rbank[incr index] $x_res $res_y {w 0.5 l 160 bar 0}
+    rect_paint metal4 12.0 [expr {$y_net - 0.25}] $x_res [expr {$y_net + 0.25}]
+    rect_paint metal4 [expr {$x_res - 0.25}] $res_top [expr {$x_res + 0.25}] [expr {$y_net + 0.25}]
+    lappend res_x $x_res
+}
+set res_x [lsort -real $res_x]
+foreach x $res_x {
+    stack $x $res_top metal2 metal4
+    stack $x $res_bot metal2 metal3
+}
+
+# VSS: bottom terminals on one metal3 bar, the bodies' rings on a metal1
+# strip below, a metal2 spine on the axis up to every switch row
+set x_lo [expr {[lindex $res_x 0] - 1.0}]
+set x_hi [expr {[lindex $res_x end] + 1.0}]
+hbus $res_bot $x_lo $x_hi
+rect_paint metal3 $x_lo [expr {$res_bot - 0.5}] $x_hi [expr {$res_bot + 0.5}]
+set y_strip [expr {$res_y - 81.07}]
+foreach group [list [lrange $res_x 0 3] [lrange $res_x 4 end]] {
+    set g_lo [expr {[lindex $group 0] - 0.89}]
+    set g_hi [expr {[lindex $group end] + 0.89}]
+    rect_paint metal1 $g_lo [expr {$y_strip - 1.0}] $g_hi [expr {$y_strip + 0.16}]
+    foreach x [lrange $group 0 end-1] {
+        set x_gap [expr {$x + $res_pitch / 2.0}]
+        pin_via $x_gap [expr {$y_strip - 0.5}] 0.2 0.2
+        riser $x_gap [expr {$y_strip - 0.5}] $res_bot 0.15
+    }
+}
+set y_spine_top [lindex $rows 4]
+rect_paint metal2 -0.2 [expr {$res_bot - 0.2}] 0.2 [expr {$y_spine_top + 0.2}]
+pad via2 0.0 $res_bot 0.2 0.2
+foreach {unit y_x y_y y_g y_v} $rows { pad via2 0.0 $y_v 0.2 0.15 }
+
+# ports and probed nets
+pin_label RFP    metal6 [expr {-$rf_x}] [expr {$y_top - 1.0}] 1
+pin_label RFN    metal6 $rf_x [expr {$y_top - 1.0}] 2
+pin_label MATCH0 metal3 0.0 [lindex $rows 3] 3
+pin_label MATCH1 metal3 0.0 [lindex $rows 8] 4
+pin_label MATCH2 metal3 0.0 [lindex $rows 13] 5
+pin_label VSS    metal3 0.0 $res_bot 6
+port_label MID   metal5 -5.0 $y_fixed
+
+select top cell
+gds write $out_dir/capbank.gds
+
 quit -noprompt

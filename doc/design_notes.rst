@@ -743,10 +743,20 @@ Metal5 (bottom plate). Figure 1 is written by ``make pictures``.
 
    Figure 1. Drawn rectifier (``build/layout/rect.gds``).
 
-The drawn configuration ``signoff/drawn/rect.toml`` compares the layout
-with the rectifier schematic less its seven wire-load estimates
-(``build/layout/rect.spice``), because the layout now draws that wiring.
-The match bank is not drawn yet.
+The match bank is drawn by the same script (Figure 2). The MIM pairs on RFP
+sit at the left and those on RFN at the right, the switches of each unit in
+one row on the axis, and the seven rhigh resistors in two fields at the
+sides, the X nets and MID at the left and the Y nets at the right. RFP and
+RFN run on TopMetal1 at the two edges.
+
+.. figure:: layout_capbank.png
+
+   Figure 2. Drawn match bank (``build/layout/capbank.gds``).
+
+The drawn configurations ``signoff/drawn/rect.toml`` and
+``signoff/drawn/capbank.toml`` compare each layout with its schematic less
+the wire-load estimates (``build/layout/CELL.spice``), because the layout
+now draws that wiring.
 
 5.1 Devices placed by their corner
 ----------------------------------
@@ -795,3 +805,19 @@ its row: 17.90 uA at tt, 12.22 uA at slow_cold and 19.61 uA at fast_hot
 signoff/drawn/rect.toml``). The fixed pair of the bank should be made
 smaller before the switch-over, and the bank's span checked again on the
 whole chain.
+
+5.5 rhigh without its implant and extraction block
+--------------------------------------------------
+
+The first LVS of the bank found no resistor in the layout. Magic's GDS of
+the generated rhigh lacks nSD (7/0) and EXTBlock (111/0), without which the
+kit's extraction sees no device. ``layout/rhigh_layers.py`` adds both to
+every rhigh cell after Magic has written the GDS, as the box around the
+resistor's poly grown by 0.18 um. LVS then matched.
+
+5.6 TopMetal1 notch at the large bank capacitor
+-----------------------------------------------
+
+DRC found one TopMetal1 notch (TM1.b, 1.64 um) between the Y2 strap and the
+top plate of the 6.8 um capacitor, because the strap ran under the plate as
+an L. The strap is now one block from the via stack up to the plate.

@@ -422,6 +422,8 @@ rect_paint metal6 [expr {-$rf_x - 1.0}] $y_bottom [expr {-$rf_x + 1.0}] $y_top
 rect_paint metal6 [expr {$rf_x - 1.0}] $y_bottom [expr {$rf_x + 1.0}] $y_top
 
 # rhigh fields: MID and the X nets at the left, the Y nets at the right.
+# Magic's GDS of an rhigh lacks nSD and EXTBlock: layout/rhigh_layers.py
+# adds them after the GDS is written.
 # The net of the highest row takes the outermost resistor, so that no metal4
 # drop crosses another net's run.
 set res_y    [expr {$y_bottom - 10.0 - 81.17}]
@@ -459,7 +461,6 @@ foreach x $res_x {
 # strip below, a metal2 spine on the axis up to every switch row
 set x_lo [expr {[lindex $res_x 0] - 1.0}]
 set x_hi [expr {[lindex $res_x end] + 1.0}]
-hbus $res_bot $x_lo $x_hi
 rect_paint metal3 $x_lo [expr {$res_bot - 0.5}] $x_hi [expr {$res_bot + 0.5}]
 set y_strip [expr {$res_y - 81.07}]
 foreach group [list [lrange $res_x 0 3] [lrange $res_x 4 end]] {

@@ -726,3 +726,98 @@ after PD rose. With PD high for only 10 us that read 0.093 V at tt, which is
 the tail of 1.19 V decaying through 100 kOhm and 20 pF, not a switch left
 on. The bench now checks that the switch's gate stays within 0.1 V of
 VSTORE from 1 us after PD rises, and that VOUT is below 0.1 V when PD falls.
+
+5. Layout
+=========
+
+The rectifier is drawn by ``layout/core.tcl`` in Magic with the kit's device
+generators, and ``make layout`` writes ``build/layout/rect.gds``. Each stage
+has its NMOS pair between two dummies and its PMOS pair as A B B A between
+two dummies, every device in its own guard ring. The two stages share one
+vertical axis, with the coupling pair mirrored between them, so that RFP
+and RFN (and INP2 and INN2) are mirror images. The stage and output
+capacitors sit at the sides and are reached on TopMetal1 (top plate) and
+Metal5 (bottom plate). Figure 1 is written by ``make pictures``.
+
+.. figure:: layout_rect.png
+
+   Figure 1. Drawn rectifier (``build/layout/rect.gds``).
+
+The match bank is drawn by the same script (Figure 2). The MIM pairs on RFP
+sit at the left and those on RFN at the right, the switches of each unit in
+one row on the axis, and the seven rhigh resistors in two fields at the
+sides, the X nets and MID at the left and the Y nets at the right. RFP and
+RFN run on TopMetal1 at the two edges.
+
+.. figure:: layout_capbank.png
+
+   Figure 2. Drawn match bank (``build/layout/capbank.gds``).
+
+The drawn configurations ``signoff/drawn/rect.toml`` and
+``signoff/drawn/capbank.toml`` compare each layout with its schematic less
+the wire-load estimates (``build/layout/CELL.spice``), because the layout
+now draws that wiring.
+
+5.1 Devices placed by their corner
+----------------------------------
+
+The first extraction shorted RFP, RFN and VSTORE to the substrate. The
+generator places a new cell with its lower left corner at the box, not its
+origin, so every device sat half a cell up and right of its wiring. Each
+instance is now moved after placement so that its centre lands on the
+intended point.
+
+5.2 Generator vias against the risers
+-------------------------------------
+
+The first DRC run gave 28 Metal2 area errors (M2.d) and 72 Metal2 space
+errors (M2.b). The generator puts a via1 and a small Metal2 patch on both
+gate contacts and on every source and drain, and the risers to the buses
+passed 0.025 um from the patch on the far gate contact. Leaving the lower
+gate contact off (``botc 0``) instead gave pSD enclosure errors (pSD.i,
+pSD.j), because the generator then trims the implant on that side. The
+generator now draws no vias (``viagate 0 viasrc 0 viadrn 0``). The script
+places one via on the gate contact that faces the gate buses and one on
+each source and drain, and pads both gate contacts with the Metal1 that
+the generator draws beside a gate via (M1.d, V1.c). The PMOS rows are drawn
+upside down so that their gate contact faces the gate buses. DRC in the
+kit's KLayout deck then gave no error.
+
+5.3 Wire-load estimates in the LVS netlist
+------------------------------------------
+
+LVS refused the schematic netlist because its cparasitic wire loads are
+ideal elements that cannot be drawn. ``make layout`` writes the LVS netlist
+from the schematic's netlist without those lines.
+
+5.4 RF nodes heavier than their estimate
+----------------------------------------
+
+The extracted rectifier loads RFP with 22 fF and RFN with 24 fF (sum of
+the capacitances on each net in ``build/extracted/rect.spice``, 9 fF of it
+to VSS and 6.5 fF between the two), where the schematic carried 2 fF each.
+The input straps, the three buses of each net and the TopMetal1 run to the
+coupling pair make up most of it. With this netlist the rect bench picks
+bank code 0, the lowest capacitance, at tt, slow_cold and fast_hot, so the
+bank has no step left below its optimum. The rectified current still meets
+its row: 17.90 uA at tt, 12.22 uA at slow_cold and 19.61 uA at fast_hot
+(``rect`` bench, extracted rectifier, ``signoff run
+signoff/drawn/rect.toml``). The fixed pair of the bank should be made
+smaller before the switch-over, and the bank's span checked again on the
+whole chain.
+
+5.5 rhigh without its implant and extraction block
+--------------------------------------------------
+
+The first LVS of the bank found no resistor in the layout. Magic's GDS of
+the generated rhigh lacks nSD (7/0) and EXTBlock (111/0), without which the
+kit's extraction sees no device. ``layout/rhigh_layers.py`` adds both to
+every rhigh cell after Magic has written the GDS, as the box around the
+resistor's poly grown by 0.18 um. LVS then matched.
+
+5.6 TopMetal1 notch at the large bank capacitor
+-----------------------------------------------
+
+DRC found one TopMetal1 notch (TM1.b, 1.64 um) between the Y2 strap and the
+top plate of the 6.8 um capacitor, because the strap ran under the plate as
+an L. The strap is now one block from the via stack up to the plate.

@@ -270,11 +270,21 @@ proc op_failed {dir name} {
 
 # The fallback transient operating point drops every .ic, so a run that used
 # it would not start in its intended state. A run of four time steps finds
-# settings whose operating point converges before the full run.
+# settings whose operating point converges before a long run; the core's
+# runs take about a second, so they are simply repeated.
 proc ladder_run {kind header name run} {
     set dir $::env(SIGNOFF_DIR)
-    set trial_stop [expr {$kind eq "rest" ? 4 * $::rest_step
-        : 4 * [carrier_step [dict get $run freq]]}]
+    if {$kind eq "rest"} {
+        foreach options $::op_ladder {
+            set full [dict merge $run [dict create op_options $options]]
+            set figures [spice::run $dir $name [rest_deck $header $full]]
+            if {![op_failed $dir $name]} {
+                return $figures
+            }
+        }
+        error "[dict get $run title]: the operating point failed, so the initial state was not set"
+    }
+    set trial_stop [expr {4 * [carrier_step [dict get $run freq]]}]
     foreach options $::op_ladder {
         set trial [dict merge $run [dict create op_options $options op_only 1 \
             tstop $trial_stop]]

@@ -821,3 +821,24 @@ resistor's poly grown by 0.18 um. LVS then matched.
 DRC found one TopMetal1 notch (TM1.b, 1.64 um) between the Y2 strap and the
 top plate of the 6.8 um capacitor, because the strap ran under the plate as
 an L. The strap is now one block from the via stack up to the plate.
+
+5.7 Drawn bank and rectifier detune the match
+---------------------------------------------
+
+With both leaves simulated from their extracted layouts (a trial of the
+switch-over, ``signoff sim signoff/rivwake.toml rect`` at tt), the rect bench
+read 6.87 uA at bank code 0 and less at every higher code, against 19.75 uA
+at code 3 on the schematics. The drawn switch nodes carry about 28 fF each
+and the drawn RF nodes about 23 fF, so even the open bank holds the tank
+below 2.45 GHz. Copies of the extracted bank netlist with a smaller fixed
+pair gave 18.4 uA at code 0 (5 um), 18.4 uA at code 1 (4 um) and 18.2 uA at
+code 2 (3 um). The bank redrawn with a 3 um fixed pair put the rect bench
+at codes 2, 1 and 4 and 18.76, 15.76 and 21.16 uA at tt, slow_cold and
+fast_hot. The match bench, whose stand-in is a bare 10 kOhm rppd without
+the rectifier's input capacitance, then read 15.8 to 27.0 uW against its
+27 uW rows, because the tank it sees lacks that capacitance. The switch-over
+was therefore not taken: the schematics keep the 7 um pair and their wire
+estimates, the drawn leaves stay under ``signoff/drawn/``, and the next step
+is a stand-in that carries the rectifier's capacitance together with the
+3 um pair. These runs were made outside CI and are schematic and extracted
+figures as stated.

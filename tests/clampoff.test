@@ -101,7 +101,7 @@ test clampoff-4.1 {a run that fails without stopping is not repeated} -setup {
     file delete -force $dir
 } -result {1 {spice: ngspice failed} 1}
 
-test clampoff-4.2 {a run that stops at every step fails after three tries} -setup {
+test clampoff-4.2 {a run that stops at every step fails after four tries} -setup {
     set dir [file join [tcltest::temporaryDirectory] clampoff_stop]
     file mkdir $dir
     set file [open [file join $dir clampoff.log] w]
@@ -121,7 +121,7 @@ test clampoff-4.2 {a run that stops at every step fails after three tries} -setu
     rename spice::run {}
     rename spice::run_real spice::run
     file delete -force $dir
-} -result {1 {clampoff: stopped at every maximum step (0.1u 0.05u 0.025u)} {0.1u 0.05u 0.025u}}
+} -result {1 {clampoff: stopped at every maximum step (0.5u 0.1u 0.05u 0.025u)} {0.5u 0.1u 0.05u 0.025u}}
 
 test clampoff-4.3 {a run that stops once is repeated at the next step} -setup {
     set dir [file join [tcltest::temporaryDirectory] clampoff_retry]
@@ -132,7 +132,7 @@ test clampoff-4.3 {a run that stops once is repeated at the next step} -setup {
     rename spice::run spice::run_real
     proc spice::run {dir name deck} {
         regexp {tran \S+ \S+ 0 (\S+)} $deck -> step
-        if {$step eq "0.1u"} {
+        if {$step eq "0.5u"} {
             error "spice: ngspice failed"
         }
         return [dict create late 1.25 step $step]
@@ -143,6 +143,6 @@ test clampoff-4.3 {a run that stops once is repeated at the next step} -setup {
     rename spice::run {}
     rename spice::run_real spice::run
     file delete -force $dir
-} -result 0.05u
+} -result 0.1u
 
 cleanupTests

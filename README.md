@@ -41,136 +41,166 @@ Static inputs are tied to VSTORE or VSS.
 
 ## 3. Results
 
-The following table gives every row of `signoff/rivwake.toml` as the CI run
-of commit 3b16c82 printed it in `build/signoff/rivwake/spec/table.md`, with
-the row names added. Every figure comes from an ngspice run of the schematic
-(transistors with estimated wire loads). No layout is drawn and no model is
-built yet, so no figure is extracted or from the model, although the rows
-`vout_m10dbm` and `vstore_m14dbm` are rated on the extracted core. "Worst" is
-the figure closest to the limit, and "Where" names its corner and bench
-parameters. Rows marked open stand in `signoff/pending` with their reason,
-and stretch rows gate nothing. That run ended in SIGNOFF FAIL only because
-`wake_t90` was missing from the pending list and two rows that were met
-still stood on it. With the list corrected, a second CI run on a clean
-clone of commit eab16d1, with the same design, ended in SIGNOFF OPEN.
+The table below gives every row as `signoff run signoff/rivwake.toml` printed
+it on this machine for the merged design of commit 3f7bd35, before the trim
+search and the clamp-offset bench moved to larger first time steps (commit
+7370441, which reads the same thresholds within 0.05 mV and the same clamp
+level within 1 uV). The CI run of the landed commit prints the definitive
+table, and `signoff/pending` names every row it may miss. Every figure of
+`signoff/rivwake.toml` is simulated from the schematic (transistors with
+estimated wire loads), although `vout_m10dbm` and `vstore_m14dbm` are rated
+on the extracted core. The drawn rectifier and bank are signed off in their
+own configurations under `signoff/drawn/` (`make drawn`, extracted view),
+outside CI, because the switch-over waits for the match to be re-centred
+(design note 5.7). "Worst" is the figure closest to the limit.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| `vout_m10dbm` | at least 1 | 1.1684 | V | slow_cold Q=10 2.40 GHz -10 | met on the schematic |
-| `vstore_m14dbm` | at least 0.7 | - | V | - | not measured, open |
-| `vstore_max_m5dbm` | at most 1.3 | 1.28 | V | tt Q=0 2.45 GHz pd=0 -5 | met on the schematic |
-| `thr_rise` | at least 1.05, at most 1.15 | 1.0847 | V | fast_hot sample 19 | met on the schematic |
-| `thr_hyst` | at least 0.1 | 0.1601 | V | slow_cold sample 6 | met on the schematic |
-| `iq_active` | at most 500 | 79.064 | nA | tt vstore=1 | met on the schematic |
-| `iq_pd` | at most 50 | 114.93 | nA | fast_hot vstore=1.15 | missed on the schematic, open |
-| `vstore_peak` | at most 1.3 | 1.29 | V | slow_cold cstore=1n | met on the schematic |
-| `wake_t90` | at most 50 | - | us | - | not measured, open |
-| `vstore_m18dbm` | at least 0.7 | - | V | - | not measured (stretch) |
-| `coldstart_model` | at most 2 | - | ms | - | not measured (stretch) |
-| `main_typical` | at least 1 | 1.1701 | V | tt | met on the schematic |
-| `main_corners` | at least 1 | - | V | - | not measured, open |
-| `clamp_pm` | at least 45 | - | deg | - | not measured, open |
-| `ref_startup` | at most 1 | 1.2 | V | slow_cold ramp=10u | missed on the schematic, open |
-| `model_agreement` | at most 5 | - | % | - | not measured, open |
-| `logic_bench` | at most 0 | - |  | - | not measured, open |
-| `logic_reset` | at most 0 | - |  | - | not measured, open |
-| `flow_routing` | at most 0 | - |  | - | not measured, open |
-| `flow_slack_slow` | at least 0 | - | ns | - | not measured, open |
-| `flow_slack_fast` | at least 0 | - | ns | - | not measured, open |
-| `match_power_240` | at least 27 | 27.836 | uW | slow_cold | met on the schematic |
-| `match_power_245` | at least 27 | 29.685 | uW | slow_cold | met on the schematic |
-| `match_power_250` | at least 27 | 30.154 | uW | slow_cold | met on the schematic |
-| `match_budget_245` | at least 33 | 29.685 | uW | slow_cold | missed on the schematic (stretch) |
-| `match_budget_250` | at least 31 | 30.154 | uW | slow_cold | missed on the schematic (stretch) |
-| `bank_q` | at least 30 | 121.84 |  | slow_cold | met on the schematic |
-| `rect_current` | at least 10.6 | 16.921 | uA | slow_cold | met on the schematic |
-| `rect_current_open` | at least 1 | 7.9768 | uA | fast_hot | met on the schematic |
-| `thr_step` | at most 25 | 21.73 | mV | tt | met on the schematic |
-| `trim_ratio` | at most 0.5 | 0.008 | % | tt | met on the schematic |
-| `pgood_first_rise` | at least 1.05 | 1.0606 | V | slow_cold ramp=10m | met on the schematic |
-| `vout_before_rise` | at most 0.1 | 8.2458e-05 | V | fast_hot ramp=10u | met on the schematic |
-| `pd_fall_hold` | at most 0.1 | 0.0139 | V | slow_cold | met on the schematic |
-| `pgood_fast_fall` | at least 0.9 | 0.6045 | V | slow_cold | missed on the schematic, open |
-| `pgood_fast_rise` | at most 1.15 | 1.1342 | V | fast_hot | met on the schematic |
-| `coldstart_pgood` | at least 1.05 | - | V | - | not measured, open |
-| `coldstart_peak` | at most 1.3 | - | V | - | not measured, open |
-| `clamp_offset` | at most 1.3 | - | V | - | not measured, open |
+| Row | Limit | Worst | Unit | Where | View | Status |
+|---|---|---|---|---|---|---|
+| `vout_m10dbm` | at least 1.0 | 1.1756 | V | slow_cold, 2.40 GHz, -10 dBm, Q 10 | schematic | met |
+| `vstore_m14dbm` | at least 0.7 | 0.9765 | V | fast_hot, 2.40 GHz, -14 dBm | schematic | met |
+| `vstore_max_m5dbm` | at most 1.3 | 1.2403 | V | tt, Q 0, PD high | schematic | met |
+| `thr_rise` | 1.05 to 1.15 | 1.1152 | V | fast_hot sample 8 | schematic | met |
+| `thr_hyst` | at least 0.1 | 0.1572 | V | slow_cold sample 4 | schematic | met |
+| `iq_active` | at most 500 | 331.5 | nA | tt, 1.0 V | schematic | met |
+| `iq_pd` | at most 50 | 58.7 | nA | fast_hot, 1.15 V | schematic | missed, open |
+| `vstore_peak` | at most 1.3 | 1.2956 | V | slow_cold, 1 nF | schematic | met |
+| `wake_t90` | at most 50 | 4.21 | us | slow_cold | schematic | met |
+| `vstore_m18dbm` | at least 0.7 | - | V | - | schematic | no figure, level below 0.5 V (stretch) |
+| `coldstart_model` | at most 2 | - | ms | - | model | not built (stretch) |
+| `main_typical` | at least 1.0 | 1.1933 | V | tt | schematic | met |
+| `main_corners` | at least 1.0 | 1.1772 | V | slow_cold | schematic | met |
+| `clamp_pm` | at least 45 | 30.0 | deg | tt, 1 nF, 300 uA; 8 of 18 runs no figure | schematic | missed, open |
+| `ref_startup` | at most 1.0 | 0.9925 | V | fast_hot, 10 us ramp | schematic | met |
+| `model_agreement` | at most 5 | - | % | - | model | not built, open |
+| `logic_bench, logic_reset, flow_*` | 0 or at least 0 | - |  | - | logic | not built, open |
+| `match_power_240/245/250` | at least 27 | 27.84 | uW | slow_cold, 2.40 GHz | schematic | met |
+| `match_budget_245/250` | at least 33 / 31 | 29.69 | uW | slow_cold | schematic | missed (stretch) |
+| `bank_q` | at least 30 | 121.8 |  | slow_cold | schematic | met |
+| `rect_current` | at least 10.6 | 16.92 | uA | slow_cold | schematic | met |
+| `rect_current_open` | at least 1 | 7.98 | uA | fast_hot | schematic | met |
+| `thr_step` | at most 25 | 21.7 | mV | tt | schematic | met |
+| `trim_ratio` | at most 0.5 | 0.008 | % | tt | schematic | met |
+| `pgood_first_rise` | at least 1.05 | 1.0659 | V | slow_cold, 10 ms ramp | schematic | met |
+| `vout_before_rise` | at most 0.1 | 0.00008 | V | fast_hot, 10 us ramp | schematic | met |
+| `pd_fall_hold` | at most 0.1 | 0.0027 | V | fast_hot, PD high 10 us | schematic | met |
+| `pgood_fast_fall` | at least 0.90 | 0.9023 | V | slow_cold | schematic | met |
+| `pgood_fast_rise` | at most 1.15 | 1.1349 | V | fast_hot | schematic | met |
+| `coldstart_pgood, coldstart_peak` | 1.05 / 1.3 | 1.066 / 1.199 | V | slow_cold; tt and fast_hot stop in ngspice | schematic | open |
+| `clamp_offset` | at most 1.3 | 1.2795 | V | tt, 20 samples (clamp work, before the merge) | schematic | see below |
+| `clamp_ripple` | at most 10 | 0.151 | mV | slow_cold, 1 uA; 5 of 12 runs stop | schematic | open |
+| `wake_t90_long` | at most 50 | 4.22 | us | slow_cold, PD high 10 ms | schematic | met |
+| `switch_ron` | at most 3 | 1.648 | kOhm | slow_cold, 1.0 V | schematic | met |
+| `switch_pd` | at most 5 | 0.195 | nA | fast_hot, 1.15 V | schematic | met |
+| `rect_current (drawn)` | at least 10.6 | 12.22 | uA | slow_cold | extracted | met in make drawn, outside CI |
+| `bank_q (drawn)` | at least 30 | 123.7 |  | slow_cold | extracted | met in make drawn, outside CI |
+
+`clamp_offset` printed no figure in that run for one of its 60 samples
+(fast_hot sample 1 stopped at every time step). With the 0.5 us first step
+that sample reads 1.2364 V, and the worst of the 60 samples on the clamp work
+before the merge was 1.2795 V at tt.
 
 ## 4. Tools and commands
 
 The project needs the machine's `signoff` command, ngspice 45, xschem, Tcl
-8.6 with tcltest, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT`
-(default `/opt/pdk`). `signoff` is the project's sign-off. Only a last line
-of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
-the pending list, which is the state of this first cut.
+8.6 with tcltest, Python 3 with KLayout's `klayout` module, GNU make and the
+IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`); the drawn core also
+needs Magic. `signoff` is the project's sign-off. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
+the pending list, which is the state of this design.
 
 The two commands below do all the set-up.
 
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | netlists the schematics, builds the coil model and runs the whole circuit at -10 dBm at tt, printing VSTORE, PGOOD and VOUT |
-| `make test` | runs the Tcl unit tests and `signoff run` on every configuration in `signoff/` |
+| `make`      | netlists the schematics, builds the coil model and runs the whole circuit at -10 dBm at tt |
+| `make test` | runs the Tcl and Python unit tests and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs Tcl and make, prints `signoff/pending` and calls
-`make test`.
+`.ci/run` installs Tcl and make (and the `klayout` module where it is
+missing), prints `signoff/pending`, calls `make test`, and prints its wall
+time and the CPU time of all its child processes.
+
+Further targets run outside CI: `make layout` draws the rectifier and the
+match bank in Magic into `build/layout/` and runs the project's own LU.b and
+wide-metal spacing measurement (`layout/rules.py`) on both, `make drawn`
+signs them off from their layouts, `make pictures` renders
+`doc/layout_rect.png` and `doc/layout_capbank.png`, and `make crossings`,
+`make long-rf-vout`, `make long-main` and `make rf-step` are the runs of
+section 5.
 
 ## 5. Runs outside CI
 
-The long whole-chain runs are make targets, because each takes longer than a
-CI run allows. Their results are recorded here.
+### 5.1 Held brackets against free-store runs
 
-Each long run starts the whole chain at tt on a free store and runs it to a
-steady state, for comparison with the two-start bracket of CI. They ran on
-commit d869e79, before the clamp probe of the whole-chain bench was mended
-(design note 1.7), so their state checks did not see the clamp.
+Every RF row comes from held VSTORE points, each run as two decks (the front
+end with the carrier, the core without it) whose currents add. Each bracket
+holds both starts 0.1 V either side of a centre taken from the bench's own
+trim search, a point at the row's limit, outward steps of 0.1 V where the
+currents share a sign, and narrowing points until the pair is at most 20 mV
+wide; the figure is the end on the row's failing side. The long runs start
+the whole chain on a free store and run 10 us of carrier. All figures below
+are schematic, at tt, on the design before the reference, clamp and
+comparator work was merged (commit f8bbcd4 to 23e6391 with the first-cut
+detector and clamp).
 
-| Target         | Run                                                          | Result (schematic)                          | Bracket in CI (schematic)        |
-|----------------|--------------------------------------------------------------|---------------------------------------------|----------------------------------|
-| `long-rf-vout` | 2.40 GHz, -10 dBm, 100 pF from 1.08 V, PGOOD high, 10 us     | VOUT 1.223 V, VSTORE 1.233 V (8 to 10 us)   | `rf_vout` at tt, 2.40 GHz: 1.170 V |
-| `long-main`    | 2.45 GHz, -10 dBm, 220 pF from 1.07 V, PGOOD low, 20 us      | stopped unfinished after 2.4 h of wall time | `main` at tt: 1.170 V            |
-| `rf-step`      | step to -5 dBm on 1 nF from 1.08 V, 10 us                    | VSTORE peak 1.213 V at 3.4 us, 1.213 V at 9 to 10 us | `rf_clamp` at tt: 1.28 V (bound) |
+| Target | Long run | Held bracket of the same case | Difference |
+|---|---|---|---|
+| `rf-step` (-5 dBm, 1 nF, 100 kOhm, Q 10) | VSTORE 1.2122 V at 10 us, peak 1.2124 V | `rf_clamp` PD low, Q 10: level between 1.2074 and 1.2254 V, figure 1.2254 V | 13 mV, inside the pair |
+| `long-rf-vout` (2.40 GHz, 100 pF, from the clamp's onset) | VSTORE 1.2379 V, VOUT 1.2282 V over 8 to 10 us, not settled (MCL drew under 0.1 uA) | `rf_vout`: level between 1.1980 and 1.2160 V, VOUT 1.1882 V | 40 mV |
 
-The bracket figure of `rf_vout` lies 53 mV below the long run's VOUT, on the
-safe side. It is not within 10 mV of it, because both bracket starts charge
-the store, so the figure is the bound that the high start of 1.18 V proves,
-while the true level sits at the clamp. The `long-rf-vout` and `rf-step`
-targets stopped with an error after their runs, because their end-point
-measures fell a rounding error beyond the last time point, so the figures
-above were read from the averages in their ngspice logs. The whole-chain
-bench now takes those measures one time step earlier in long runs, and the
-targets have not been rerun.
+The step run agrees within 20 mV. The long `rf_vout` run does not: its level
+sits on the clamp's knee, where the held core at 1.2346 V sinks 92 uA, yet in
+the free run the first-cut clamp's nA amplifier had not moved the MCL gate
+after 10 us, so the store was still rising through the knee. The bracket's
+figure lies on the failing side of the free run. A free run long enough for
+the clamp's loop (tens of us of carrier, over 100 CPU-minutes) was not made,
+and neither long run was repeated on the merged clamp. `long-main` was not
+rerun.
+
+### 5.2 Crossings
+
+`make crossings` runs each block's shortest bench once at sf and fs at 0 C
+and 70 C, ss with bcs passives, ff with wcs passives, and ff at 70 C with
+VSTORE at 1.0 V. It ran once, on the load-switch work before the reference,
+clamp and comparator work was merged (schematic). Match, rectifier, detector
+thresholds, wake and the switch met their rows at every crossing (lowest
+match power 27.6 uW at ff with wcs, 2.40 GHz). The clamp's stability bench
+gave no figure in 18 of 36 runs (worst measured 60.4 deg), and the
+power-down current at 1.0 V missed 50 nA at fs 70 C (56.4 nA), ff 70 C with
+wcs (82.8 nA) and with bcs (100.9 nA). It has not been rerun on the merged
+design.
 
 ## 6. Run time
 
-ngspice integrates the whole chain at 2.45 GHz with a maximum step of 1/50
-of the carrier period, one thread a run. On this machine the whole chain runs
-at about 0.36 us of carrier per CPU-minute (0.15 us of a match-code run in
-25 CPU-seconds), and the source, coils, bank and rectifier alone at about
-3.4 us per CPU-minute. The difference is the detector, clamp and switch,
-whose devices are evaluated at every RF step although they barely move.
+ngspice integrates the front end at 2.45 GHz with a maximum step of 1/50 of
+the carrier period, one thread a run: 1 us of carrier takes about 16
+CPU-seconds, and the core alone about 1 second without a carrier. The whole
+chain runs at about 0.36 us of carrier per CPU-minute and is kept for main's
+1.5 us rise phase and the long runs.
 
-The time of each bench is given in the following table.
+The full `signoff run` of commit 3f7bd35 took 225 CPU-minutes (44 minutes of
+wall time at `-j 6` beside other work). The time of each bench in that run,
+summed over its runs from the file times of its run folders, is given in
+the following table.
 
-| Bench      | Runs | Mean (min) | Longest (min) | Sum (min) |
-|------------|------|------------|---------------|-----------|
-| rf_clamp   | 12   | 9.0        | 9.7           | 108       |
-| rf_vout    | 6    | 8.5        | 9.2           | 51        |
-| rf_low     | 12   | 4.5        | 8.9           | 54        |
-| main       | 3    | 16.0       | 18.0          | 48        |
-| clampoff   | 60   | 0.4        | 0.5           | 24        |
-| thr        | 60   | 0.4        | 0.9           | 21        |
-| surge      | 6    | 2.1        | 2.1           | 12        |
-| rect       | 3    | 0.6        | 0.6           | 2         |
-| other decks | 44 | below 0.5  | 0.4           | 4         |
+| Bench    | Runs | Sum (min) | Main cost                                             |
+|----------|------|-----------|-------------------------------------------------------|
+| clampoff | 60   | 45        | trim search and a 1.2 ms run at 0.1 us a sample       |
+| rf_low   | 12   | 34        | held points; the -18 dBm runs step down to 0.5 V      |
+| thr      | 60   | 33        | trim search and threshold ramps at 2 us steps         |
+| rf_clamp | 12   | 31        | held points                                           |
+| main     | 3    | 30        | whole-chain rise phase, then held points              |
+| surge    | 6    | 20        | 2.5 ms at 20 ns; coarser steps stop in ngspice        |
+| rf_vout  | 6    | 18        | held points                                           |
+| stab     | 18   | 14        |                                                       |
+| ripple   | 12   | 12        |                                                       |
+| others   | 43   | 10        |                                                       |
 
-The times are read from the file times of each run folder of the CI run of
-commit 3b16c82, so they leave out each deck's loading of the PDK models. The
-whole `.ci/run` took 47.8 minutes of wall time and 312 CPU-minutes on the 8
-cores of this machine, while three long runs of section 5 ran beside it at a
-lower priority. CI misses its 30-minute aim. The whole-chain runs alone take
-about 260 CPU-minutes, which 8 cores cannot fit into 30 minutes at the rate
-above, so the design does not allow the aim until the RF benches need fewer
-carrier microseconds.
+Commit 7370441 moved the trim ramps to a 5 us first step and the clamp
+offset run to a 0.5 us first step (each repeated at smaller steps if ngspice
+stops), which took a threshold run from 6.3 to 3.4 CPU-seconds and a
+clamp-offset run from 15 to 4, and runs the core decks without a trial
+operating point. `.ci/run` prints the CPU time of the landed commit; the
+architecture's budget is 150 CPU-minutes.
 
 ## 7. Open items
 

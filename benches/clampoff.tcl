@@ -112,24 +112,8 @@ proc clampoff::level {figures} {
 # The settled level at a 0.5 us step equals that at 0.1 us to 1 uV.
 proc clampoff::simulate {dir header netlist code} {
     variable steps
-    foreach step $steps {
-        if {![catch {spice::run $dir clampoff [deck $header $netlist $code $step]} \
-                figures]} {
-            return $figures
-        }
-        set log [file join $dir clampoff.log]
-        if {![file readable $log]} {
-            error $figures
-        }
-        set file [open $log]
-        set text [read $file]
-        close $file
-        if {![string match "*Timestep too small*" $text]} {
-            error $figures
-        }
-        puts stderr "clampoff: stopped at a maximum step of $step"
-    }
-    error "clampoff: stopped at every maximum step ($steps)"
+    spice::retry $dir clampoff $steps \
+        [list clampoff::deck $header $netlist $code] "clampoff:"
 }
 
 proc clampoff::main {} {

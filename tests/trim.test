@@ -98,4 +98,19 @@ test trim-4.8 {unequal lists fail} -body {
     trim::ratio_error {1.0 1.1} {1.091} 1.091
 } -returnCodes error -match glob -result {*2 rising and 1 clamp*}
 
+test trim-5.1 {a run builds its deck from a control procedure of the trim namespace} -setup {
+    rename spice::run spice::run_real
+    proc spice::run {dir name deck} {
+        return [dict create deck $deck]
+    }
+} -body {
+    set deck [dict get [trim::simulate [tcltest::temporaryDirectory] rise_8 "* cells" \
+        [list control 8 rise]] deck]
+    list [string match "\* cells\n.control*" $deck] [regexp {alterparam code=8} $deck] \
+        [regexp {tran 1u \S+ 0 5u uic} $deck]
+} -cleanup {
+    rename spice::run {}
+    rename spice::run_real spice::run
+} -result {1 1 1}
+
 cleanupTests

@@ -54,6 +54,29 @@ proc spice::parse {text} {
     return $figures
 }
 
+# Runs the deck that build returns for each maximum step in turn, until one
+# runs through. Only a stop with 'timestep too small' moves on to the next
+# step; any other failure ends the bench. label names the run in messages.
+proc spice::retry {dir name steps build label} {
+    foreach step $steps {
+        if {![catch {run $dir $name [{*}$build $step]} figures]} {
+            return $figures
+        }
+        set log [file join $dir $name.log]
+        if {![file readable $log]} {
+            error $figures
+        }
+        set file [open $log]
+        set text [read $file]
+        close $file
+        if {![string match "*Timestep too small*" $text]} {
+            error $figures
+        }
+        puts stderr "$label stopped at a maximum step of $step"
+    }
+    error "$label stopped at every maximum step ($steps)"
+}
+
 proc spice::figure {figures name} {
     if {![dict exists $figures $name]} {
         error "spice: the run printed no '$name'"

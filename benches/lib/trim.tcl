@@ -185,24 +185,11 @@ proc trim::ratio_error {rises clamps nominal} {
 # step reads the thresholds within 0.05 mV of a 2 us step in half the time.
 proc trim::simulate {dir name netlist control} {
     variable steps
-    foreach step $steps {
-        set deck "$netlist\n[{*}$control $step]"
-        if {![catch {spice::run $dir $name $deck} figures]} {
-            return $figures
-        }
-        set log [file join $dir $name.log]
-        if {![file readable $log]} {
-            error $figures
-        }
-        set file [open $log]
-        set text [read $file]
-        close $file
-        if {![string match "*Timestep too small*" $text]} {
-            error $figures
-        }
-        puts stderr "trim: $name stopped at a maximum step of $step"
-    }
-    error "trim: $name stopped at every maximum step ($steps)"
+    # the control command may name a procedure of this namespace
+    spice::retry $dir $name $steps \
+        [list apply {{netlist control step} {
+            return "$netlist\n[{*}$control $step]"
+        } ::trim} $netlist $control] "trim: $name"
 }
 
 # ----------------------------------------------------------------------------

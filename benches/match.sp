@@ -40,10 +40,16 @@ rtie2h   match2   vstore   {floor(code / 4) % 2 > 0 ? 1e4 : 1e13}
 rtie2l   match2   0        {floor(code / 4) % 2 > 0 ? 1e13 : 1e4}
 
 * ----------------------------------------------------------------------------
-* Rectifier stand-in: rppd, 10 kOhm differential
+* Rectifier stand-in: rppd, 10 kOhm differential, and the rectifier's
+* input capacitance
 * ----------------------------------------------------------------------------
+* 39 fF is the reactive part of the drawn rectifier's input current at its
+* own 0.8 V swing, VSTORE held at 1.03 V (39.0, 39.2 and 39.5 fF at
+* slow_cold, tt and fast_hot). The capacitor sits outside vsense, so the
+* power is still that of the resistor alone.
 vsense   rfpi     loadp    dc 0
 xload    loadp    rfni     0        rppd     w=1e-6 l=38.2e-6 b=0 m=1
+xloadc   rfpi     rfni     cparasitic  C=39f
 
 * ----------------------------------------------------------------------------
 * Bank alone, driven across RF+ and RF-, gates at 1.0 V

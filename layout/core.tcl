@@ -396,12 +396,14 @@ proc right_cap {name size y_row y_net} {
 load capbank
 
 # fixed pair: C1 RFP to MID, C2 MID to RFN, MID joined on the axis
-set y_fixed 0.0
-device cap_cmim cbank1 [expr {-$cap_x}] $y_fixed [cap_params 7.0]
-device cap_cmim cbank2 $cap_x $y_fixed [cap_params 7.0]
+set y_fixed    0.0
+set fixed_size 2.0
+set fixed_half [expr {$fixed_size / 2.0}]
+device cap_cmim cbank1 [expr {-$cap_x}] $y_fixed [cap_params $fixed_size]
+device cap_cmim cbank2 $cap_x $y_fixed [cap_params $fixed_size]
 rect_paint metal6 [expr {-$rf_x}] [expr {$y_fixed - 1.0}] [expr {-$cap_x}] [expr {$y_fixed + 1.0}]
-rect_paint metal5 [expr {-$cap_x + 3.5}] [expr {$y_fixed - 1.0}] 1.0 [expr {$y_fixed + 1.0}]
-rect_paint metal6 -1.0 [expr {$y_fixed - 1.0}] [expr {$cap_x - 2.5}] [expr {$y_fixed + 1.0}]
+rect_paint metal5 [expr {-$cap_x + $fixed_half}] [expr {$y_fixed - 1.0}] 1.0 [expr {$y_fixed + 1.0}]
+rect_paint metal6 -1.0 [expr {$y_fixed - 1.0}] $cap_x [expr {$y_fixed + 1.0}]
 stack 0.0 $y_fixed metal4 metal6
 rect_paint metal5 $cap_x [expr {$y_fixed - 1.0}] $rf_x [expr {$y_fixed + 1.0}]
 stack $rf_x $y_fixed metal5 metal6

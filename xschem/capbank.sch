@@ -9,12 +9,12 @@ T {# ===========================================================================
 # ============================================================================} -40 -560 0 0 0.3 0.3 {}
 T {Each pair is two MIM in series across RF+ and RF-. The switch sits at the
 virtual-ground mid node, so its source and drain see no RF swing and the
-rhigh pair holds both at VSS. Code 0 at about 59 fF and code 7 at about
-99 fF differential bracket the 80 fF optimum at every corner with MIM at
-10% either way. Switch widths keep the bank Q above 120 at every corner with 1.0 V on
+rhigh pair holds both at VSS. The drawn rectifier and bank wiring load each
+RF node with about 25 fF, so the fixed pair is small and codes 0 to 7 bracket
+the optimum at every corner with MIM at 10% either way. Switch widths keep the bank Q above 120 at every corner with 1.0 V on
 the gates. The bank loss acts as Q times X in parallel with the 10 kOhm
 rectifier input, so a Q of 30 would waste about a third of the power.} -40 -460 0 0 0.25 0.25 {}
-T {Fixed pair, 7.0 um MIM: 38 fF differential} 120 -300 0 0 0.2 0.2 {}
+T {Fixed pair, 2.0 um MIM: 3 fF differential} 120 -300 0 0 0.2 0.2 {}
 T {1 unit: 3.4 um MIM, 10 um switch in 2 fingers} 420 -300 0 0 0.2 0.2 {}
 T {2 units: 4.8 um MIM, 20 um switch in 4 fingers} 820 -300 0 0 0.2 0.2 {}
 T {4 units: 6.8 um MIM, 40 um switch in 8 fingers} 1220 -300 0 0 0.2 0.2 {}
@@ -25,18 +25,15 @@ C {devices/iopin.sym} 0 -160 0 0 {name=p3 lab=MATCH0}
 C {devices/iopin.sym} 0 -120 0 0 {name=p4 lab=MATCH1}
 C {devices/iopin.sym} 0 -80 0 0 {name=p5 lab=MATCH2}
 C {devices/iopin.sym} 0 -40 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -230 0 1 {name=l1 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 200 -170 0 1 {name=l2 sig_type=std_logic lab=MID}
-C {sg13g2_pr/cap_cmim.sym} 200 -60 2 0 {name=C2 model=cap_cmim w=7.0e-6 l=7.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -60 2 0 {name=C2 model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -90 0 1 {name=l3 sig_type=std_logic lab=RFN}
 C {devices/lab_pin.sym} 200 -30 0 1 {name=l4 sig_type=std_logic lab=MID}
 C {sg13g2_pr/rhigh.sym} 280 -220 0 0 {name=R7 w=0.5e-6 l=160e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 280 -250 0 1 {name=l59 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 280 -190 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 280 -100 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 280 -130 0 1 {name=l5 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 280 -70 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 500 -200 0 0 {name=C4 model=cap_cmim w=3.4e-6 l=3.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 -230 0 1 {name=l7 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 500 -170 0 1 {name=l8 sig_type=std_logic lab=X0}
@@ -61,12 +58,6 @@ C {devices/lab_pin.sym} 600 -90 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R2 w=0.5e-6 l=160e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l17 sig_type=std_logic lab=Y0}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 -120 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 680 -150 0 1 {name=l19 sig_type=std_logic lab=X0}
-C {devices/lab_pin.sym} 680 -90 0 1 {name=l20 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 680 0 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 680 -30 0 1 {name=l21 sig_type=std_logic lab=Y0}
-C {devices/lab_pin.sym} 680 30 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 900 -200 0 0 {name=C8 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -230 0 1 {name=l23 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 900 -170 0 1 {name=l24 sig_type=std_logic lab=X1}
@@ -91,12 +82,6 @@ C {devices/lab_pin.sym} 1000 -90 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1000 0 0 0 {name=R4 w=0.5e-6 l=160e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 -30 0 1 {name=l33 sig_type=std_logic lab=Y1}
 C {devices/lab_pin.sym} 1000 30 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 -120 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -150 0 1 {name=l35 sig_type=std_logic lab=X1}
-C {devices/lab_pin.sym} 1080 -90 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1080 0 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1080 -30 0 1 {name=l37 sig_type=std_logic lab=Y1}
-C {devices/lab_pin.sym} 1080 30 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=C12 model=cap_cmim w=6.8e-6 l=6.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l39 sig_type=std_logic lab=RFP}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l40 sig_type=std_logic lab=X2}
@@ -121,16 +106,3 @@ C {devices/lab_pin.sym} 1400 -90 0 1 {name=l48 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=R6 w=0.5e-6 l=160e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l49 sig_type=std_logic lab=Y2}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1480 -120 0 0 {name=C14 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -150 0 1 {name=l51 sig_type=std_logic lab=X2}
-C {devices/lab_pin.sym} 1480 -90 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1480 0 0 0 {name=C15 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1480 -30 0 1 {name=l53 sig_type=std_logic lab=Y2}
-C {devices/lab_pin.sym} 1480 30 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1600 -120 0 0 {name=C16 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -150 0 1 {name=l55 sig_type=std_logic lab=RFP}
-C {devices/lab_pin.sym} 1600 -90 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1700 -120 0 0 {name=C17 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -150 0 1 {name=l57 sig_type=std_logic lab=RFN}
-C {devices/lab_pin.sym} 1700 -90 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {Bank routing, about 40 um of TopMetal1 a side} 1560 -60 0 0 0.2 0.2 {}

@@ -19,8 +19,8 @@ LONG        := signoff/runs/long.toml
 CROSSINGS   := signoff/runs/crossings.toml
 CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
-.PHONY: all build netlists coil main test unit signoff clean \
-        long-rf-vout long-main rf-step crossings layout pictures drawn
+.PHONY: all build netlists coil layout main test unit signoff clean \
+        long-rf-vout long-main rf-step crossings pictures
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -28,7 +28,7 @@ CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
 all: build main
 
-build: netlists coil
+build: netlists coil layout
 
 main: build
 	signoff sim $(CONFIG) main --corner tt
@@ -95,46 +95,34 @@ crossings: build
 	exit $$status
 
 # ----------------------------------------------------------------------------
-# Drawn core, outside CI until the switch-over
+# Drawn core
 # ----------------------------------------------------------------------------
 
 MAGIC       ?= magic
 MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN       := rect capbank
 LAYOUTS     := $(patsubst %,build/layout/%.gds,$(DRAWN))
-LVS_NETS    := $(patsubst %,build/layout/%.spice,$(DRAWN))
 PICTURES    := $(patsubst %,doc/layout_%.png,$(DRAWN))
-DRAWN_CONFIGS := $(wildcard signoff/drawn/*.toml)
 
-layout: $(LAYOUTS) $(LVS_NETS)
+# Magic writes both layouts, then the rule script measures LU.b and the
+# wide-metal spacings that the kit's deck leaves out.
+layout: $(LAYOUTS)
 	@status=0; for gds in $(LAYOUTS); do \
 	    echo "=== rules $$gds"; \
 	    $(PYTHON) layout/rules.py $$gds || status=1; \
 	done; exit $$status
 
-$(LAYOUTS) &: layout/core.tcl
+$(LAYOUTS) &: layout/core.tcl layout/rhigh_layers.py
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl \
 	    > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds written"; exit 1; }; done
 	for gds in $(LAYOUTS); do $(PYTHON) layout/rhigh_layers.py $$gds || exit 1; done
 
-# The layout is compared with the schematic less its wire-load estimates,
-# which stand for the wiring that the layout draws.
-build/layout/%.spice: build/xschem/%.spice
-	@mkdir -p $(@D)
-	grep -v ' cparasitic ' $< > $@
-
 pictures: $(PICTURES)
 
 doc/layout_%.png: build/layout/%.gds layout/snapshot.py
 	$(PYTHON) layout/snapshot.py $< $@
-
-drawn: build layout
-	@status=0; for config in $(DRAWN_CONFIGS); do \
-	    echo "=== signoff run $$config"; \
-	    signoff run $$config -j 2 || status=1; \
-	done; exit $$status
 
 clean:
 	rm -rf build

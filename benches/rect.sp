@@ -19,8 +19,6 @@ xpadn    rfn      0        cparasitic  C=80f
 * ----------------------------------------------------------------------------
 * Match and rectifier
 * ----------------------------------------------------------------------------
-.include $ROOT/spice/rect.spice
-
 xcoilp   rfp      rfpi     0        coil     coil_q=10
 xcoiln   rfn      rfni     0        coil     coil_q=10
 xwirep   rfpi     0        cparasitic  C=15f

@@ -89,7 +89,7 @@ proc deck_head {header title options} {
     # a node and 1e12 Ohm 1 pA, as much as the default gmin.
     lappend lines ".option $options"
     lappend lines ".include $::env(SIGNOFF_NETLIST)"
-    foreach level {rect detector clamp rivwake} {
+    foreach level {detector clamp rivwake} {
         lappend lines ".include [file join $::root spice $level.spice]"
     }
     return $lines

@@ -14,13 +14,10 @@ T {Stage 1, DC-coupled to the RF nodes} 200 -420 0 0 0.25 0.25 {}
 T {Stage 2, stacked on MID} 1200 -420 0 0 0.25 0.25 {}
 T {NMOS 1.5 um: input resistance near 10 kOhm} 200 40 0 0 0.2 0.2 {}
 T {PMOS 3 um, two fingers: hole mobility is about half} 200 70 0 0 0.2 0.2 {}
-T {RF routing, about 20 um of Metal5 each} 620 30 0 0 0.2 0.2 {}
 T {1.9 pF holds the stage-1
 ripple under 10 mV at 20 uA} 860 -420 0 0 0.2 0.2 {}
 T {0.6 pF each, twenty times the
 stage-2 input capacitance} 860 -140 0 0 0.2 0.2 {}
-T {about 60 um of Metal3 each} 860 40 0 0 0.2 0.2 {}
-T {RF routing, about 20 um of Metal5 each} 1620 30 0 0 0.2 0.2 {}
 T {1.9 pF filters the carrier
 before the pin} 1760 -420 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 40 -360 0 0 {name=p1 lab=RFP}
@@ -90,12 +87,6 @@ C {devices/lab_pin.sym} 440 -100 0 1 {name=l2 sig_type=std_logic lab=RFN}
 C {devices/lab_pin.sym} 320 -40 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -10 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 -360 0 0 {name=l5 sig_type=std_logic lab=MID}
-C {sg13g2_pr/cap_cpara.sym} 620 -200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l6 sig_type=std_logic lab=RFP}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 620 -80 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 620 -110 0 1 {name=l8 sig_type=std_logic lab=RFN}
-C {devices/lab_pin.sym} 620 -50 0 1 {name=l9 sig_type=std_logic lab=VSS}
 N 1240 -300 1240 -100 {lab=INP2}
 N 1240 -300 1280 -300 {lab=INP2}
 N 1240 -100 1280 -100 {lab=INP2}
@@ -159,12 +150,6 @@ C {devices/lab_pin.sym} 1440 -100 0 1 {name=l22 sig_type=std_logic lab=INN2}
 C {devices/lab_pin.sym} 1320 -40 0 0 {name=l23 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 1320 -10 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 -360 0 0 {name=l25 sig_type=std_logic lab=VSTORE}
-C {sg13g2_pr/cap_cpara.sym} 1620 -200 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -230 0 1 {name=l26 sig_type=std_logic lab=INP2}
-C {devices/lab_pin.sym} 1620 -170 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1620 -80 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -110 0 1 {name=l28 sig_type=std_logic lab=INN2}
-C {devices/lab_pin.sym} 1620 -50 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 880 -300 0 0 {name=C21 model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 -330 0 1 {name=l41 sig_type=std_logic lab=MID}
 C {devices/lab_pin.sym} 880 -270 0 1 {name=l42 sig_type=std_logic lab=VSS}
@@ -174,15 +159,6 @@ C {devices/lab_pin.sym} 880 -170 0 0 {name=l44 sig_type=std_logic lab=INP2}
 C {sg13g2_pr/cap_cmim.sym} 960 -200 0 0 {name=C23 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 -230 0 1 {name=l45 sig_type=std_logic lab=RFN}
 C {devices/lab_pin.sym} 960 -170 0 1 {name=l46 sig_type=std_logic lab=INN2}
-C {sg13g2_pr/cap_cpara.sym} 880 -40 0 0 {name=C24 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 880 -70 0 0 {name=l47 sig_type=std_logic lab=MID}
-C {devices/lab_pin.sym} 880 -10 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 960 -40 0 0 {name=C25 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 960 -70 0 1 {name=l49 sig_type=std_logic lab=INP2}
-C {devices/lab_pin.sym} 960 -10 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1040 -40 0 0 {name=C26 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1040 -70 0 1 {name=l51 sig_type=std_logic lab=INN2}
-C {devices/lab_pin.sym} 1040 -10 0 1 {name=l52 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1780 -300 0 0 {name=C27 model=cap_cmim w=35e-6 l=35e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -330 0 1 {name=l53 sig_type=std_logic lab=VSTORE}
 C {devices/lab_pin.sym} 1780 -270 0 1 {name=l54 sig_type=std_logic lab=VSS}

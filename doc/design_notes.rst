@@ -753,10 +753,12 @@ RFN run on TopMetal1 at the two edges.
 
    Figure 2. Drawn match bank (``build/layout/capbank.gds``).
 
-The drawn configurations ``signoff/drawn/rect.toml`` and
-``signoff/drawn/capbank.toml`` compare each layout with its schematic less
-the wire-load estimates (``build/layout/CELL.spice``), because the layout
-now draws that wiring.
+``make build`` draws both layouts and measures LU.b and the wide-metal
+spacings on them with ``layout/rules.py``. ``signoff/core.toml`` runs the
+kit's DRC on both layouts, compares each with its schematic, extracts its
+capacitances and plants the crossed-drain fault, and ``signoff/rivwake.toml``
+simulates both cells from their extracted netlists. The schematics carry no
+wire-load estimates, because the layout draws that wiring.
 
 5.1 Devices placed by their corner
 ----------------------------------
@@ -787,8 +789,10 @@ kit's KLayout deck then gave no error.
 ------------------------------------------
 
 LVS refused the schematic netlist because its cparasitic wire loads are
-ideal elements that cannot be drawn. ``make layout`` writes the LVS netlist
-from the schematic's netlist without those lines.
+ideal elements that cannot be drawn. Until the switch-over ``make layout``
+wrote the LVS netlist from the schematic's netlist without those lines. The
+estimates have since been removed from both schematics, and LVS reads the
+xschem netlists as they are.
 
 5.4 RF nodes heavier than their estimate
 ----------------------------------------
@@ -842,3 +846,57 @@ estimates, the drawn leaves stay under ``signoff/drawn/``, and the next step
 is a stand-in that carries the rectifier's capacitance together with the
 3 um pair. These runs were made outside CI and are schematic and extracted
 figures as stated.
+
+5.8 Rectifier capacitance in the match stand-in
+-----------------------------------------------
+
+The match bench's stand-in was a bare 10 kOhm rppd, so it saw a tank
+without the rectifier's input capacitance and picked codes that the rect
+bench did not (5.7). That capacitance was read from the rectifier itself. A
+copy of the rect bench deck with the extracted rectifier (the bank from its
+schematic at code 0, VSTORE held at 1.03 V) was run for 600 ns, and the
+fundamental of the differential input current was projected on the input
+voltage over the last 490 carrier cycles. The results are given in the
+following table.
+
+=========  ============  ==========  ============
+Corner     Swing (V)     Rin (kOhm)  C (fF, diff)
+=========  ============  ==========  ============
+tt         0.812         11.87       39.2
+slow_cold  0.824         17.62       39.0
+fast_hot   0.774         9.99        39.5
+=========  ============  ==========  ============
+
+The resistance agrees with the bench's own ``rin_kohm`` (11.88 kOhm at tt),
+which checks the projection. A cparasitic of 39 fF now sits across the
+stand-in beside the rppd, outside the current probe, so the match rows still
+give the power into 10 kOhm alone.
+
+5.9 Fixed pair for the drawn RF nodes
+-------------------------------------
+
+With the stand-in of 5.8 and the extracted bank, the 7 um fixed pair gave
+code 0 at every corner in the match bench and 17.4 uW at 2.40 GHz at
+slow_cold. Copies of the extracted bank netlist with the fixed pair
+resized were run in the match bench, and some of them in the rect bench
+with the extracted rectifier. The best codes (tt, slow_cold, fast_hot) are
+given in the following table.
+
+==========  ============  ============
+Fixed pair  match         rect
+==========  ============  ============
+7.0 um      0, 0, 0       not run
+4.0 um      1, 0, 3       not run
+3.0 um      2, 0, 5       2, 1, 4 (5.7)
+2.5 um      3, 1, 5       not run
+2.0 um      3, 1, 6       3, 2, 4
+1.5 um      4, 2, 6       4, 3, 5
+1.2 um      4, 2, 6       not run
+==========  ============  ============
+
+The 2.0 um pair puts both benches nearest the middle of the eight codes,
+and a smaller MIM would bring its TopMetal1 plate near the 1.64 um minimum
+width (TM1.a), so 2.0 um is drawn.
+The fixed pair now gives about 3 fF of the bank's capacitance, and the
+switched units set the span. The redrawn bank is DRC clean and matches
+its schematic.

@@ -19,7 +19,7 @@ LONG        := signoff/runs/long.toml
 CROSSINGS   := signoff/runs/crossings.toml
 CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
-.PHONY: all build netlists coil layout main test unit signoff clean \
+.PHONY: all build netlists coil layout pex main test unit signoff clean \
         long-rf-vout long-main rf-step crossings pictures
 
 # ----------------------------------------------------------------------------
@@ -28,7 +28,7 @@ CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
 all: build main
 
-build: netlists coil layout
+build: netlists coil layout pex
 
 main: build
 	signoff sim $(CONFIG) main --corner tt
@@ -103,6 +103,8 @@ MAGICRC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN       := rect capbank
 LAYOUTS     := $(patsubst %,build/layout/%.gds,$(DRAWN))
 PICTURES    := $(patsubst %,doc/layout_%.png,$(DRAWN))
+EXTRACTED   := $(patsubst %,build/extracted/%.spice,$(DRAWN))
+MERGED      := $(patsubst %,build/layout/%.pex.spice,$(DRAWN))
 
 # Magic writes both layouts, then the rule script measures LU.b and the
 # wide-metal spacings that the kit's deck leaves out.
@@ -118,6 +120,17 @@ $(LAYOUTS) &: layout/core.tcl layout/rhigh_layers.py
 	    > build/layout/core.log 2>&1 || { tail -20 build/layout/core.log; exit 1; }
 	@for gds in $(LAYOUTS); do test -s $$gds || { echo "no $$gds written"; exit 1; }; done
 	for gds in $(LAYOUTS); do $(PYTHON) layout/rhigh_layers.py $$gds || exit 1; done
+
+# Magic's extraction, then the netlist that the benches simulate: null
+# dummies dropped and equal fingers folded into m, which takes a front-end
+# deck from 50 to 17 CPU-seconds and changes no current.
+pex: $(MERGED)
+
+$(EXTRACTED) &: $(LAYOUTS) $(patsubst %,build/xschem/%.spice,$(DRAWN))
+	signoff extract signoff/core.toml $(DRAWN)
+
+build/layout/%.pex.spice: build/extracted/%.spice layout/merge_devices.tcl
+	$(TCLSH) layout/merge_devices.tcl $< $@
 
 pictures: $(PICTURES)
 

@@ -753,8 +753,9 @@ RFN run on TopMetal1 at the two edges.
 
    Figure 2. Drawn match bank (``build/layout/capbank.gds``).
 
-``make build`` draws both layouts and measures LU.b and the wide-metal
-spacings on them with ``layout/rules.py``. ``signoff/core.toml`` runs the
+``make build`` draws both layouts, measures LU.b and the wide-metal
+spacings on them with ``layout/rules.py``, extracts them and writes the
+netlists that the benches simulate (5.10). ``signoff/core.toml`` runs the
 kit's DRC on both layouts, compares each with its schematic, extracts its
 capacitances and plants the crossed-drain fault, and ``signoff/rivwake.toml``
 simulates both cells from their extracted netlists. The schematics carry no
@@ -900,3 +901,32 @@ width (TM1.a), so 2.0 um is drawn.
 The fixed pair now gives about 3 fF of the bank's capacitance, and the
 switched units set the span. The redrawn bank is DRC clean and matches
 its schematic.
+
+5.10 Front-end decks slowed by the drawn devices
+------------------------------------------------
+
+On the extracted core a front-end held point of ``rf_vout`` (tt, 2.40 GHz,
+VSTORE 1.1725 V, 1 us) took 50.2 s against 19.4 s on the schematics. The
+extracted rectifier holds eight dummies whose four pins sit on one net,
+and the bank's switches come out as fourteen single fingers where the
+schematic has three multi-finger devices, so the deck evaluated 38 PSP
+instances instead of 11. The same deck cut to 0.2 us gave the following
+CPU times and net currents.
+
+============================================  ========  ==============
+Netlist                                       CPU (s)   inet (uA)
+============================================  ========  ==============
+Magic's extraction                            19.2      16.9893
+null dummies dropped                          11.3      16.9893
+and equal fingers as one device with ng       8.6       17.0897
+and equal fingers as one device with m        6.4       16.9893
+============================================  ========  ==============
+
+A dummy with every pin on one net carries no current and holds no charge,
+and equal fingers on the same nets are one device with m, so both steps
+leave the current unchanged to the last digit. Folding the fingers into ng
+moved it by 0.6%, because the model's multi-finger geometry differs, and
+was not used. ``layout/merge_devices.tcl`` writes ``build/layout/CELL.pex.spice``
+from Magic's netlist, and ``signoff/parts/rf.toml`` names it as each cell's
+extraction. Signoff requires such a netlist to match the schematic and to
+hold at least half of Magic's capacitance, and this one holds all of it.

@@ -930,3 +930,30 @@ was not used. ``layout/merge_devices.tcl`` writes ``build/layout/CELL.pex.spice`
 from Magic's netlist, and ``signoff/parts/rf.toml`` names it as each cell's
 extraction. Signoff requires such a netlist to match the schematic and to
 hold at least half of Magic's capacitance, and this one holds all of it.
+
+5.11 RF rows on the extracted core
+----------------------------------
+
+After the switch-over the RF benches were run with ``signoff sim
+signoff/rivwake.toml BENCH --corner C`` at commit 6885716, with the bank and
+the rectifier from their extracted layouts (5.10) and the coil and the rest
+of the macro from their schematics. ``rf_low`` was run with ``--at
+pin_dbm=-14``. The figures are given in the following table, the RF rows
+at 2.40 and 2.50 GHz.
+
+=====================================  ===============  ===============  ===============
+Figure                                 tt               slow_cold        fast_hot
+=====================================  ===============  ===============  ===============
+match code                             3                1                6
+match power, 2.40/2.45/2.50 GHz (uW)   29.6/31.7/32.4   28.1/30.3/31.1   31.9/33.3/33.0
+bank Q, lowest code                    96.9             83.2             106.4
+rect code                              3                2                5
+rectified current (uA)                 18.49            15.64            21.05
+rectified current, bank open (uA)      12.73            11.88            12.68
+VOUT at -10 dBm (V)                    1.190/1.193      1.167/1.176      1.179/1.180
+VSTORE at -14 dBm (V)                  1.018/1.114      0.993/1.137      0.975/1.005
+=====================================  ===============  ===============  ===============
+
+Every binding row of these benches is met. The stretch row at 2.45 GHz
+(33 uW for a lossless bank) is missed at tt and slow_cold. ``rf_clamp`` and
+``main`` were not run on the extracted core here.

@@ -900,7 +900,8 @@ and a smaller MIM would bring its TopMetal1 plate near the 1.64 um minimum
 width (TM1.a), so 2.0 um is drawn.
 The fixed pair now gives about 3 fF of the bank's capacitance, and the
 switched units set the span. The redrawn bank is DRC clean and matches
-its schematic.
+its schematic, and it gives codes 3, 1 and 6 in the match bench and 3, 2
+and 5 in the rect bench (5.11).
 
 5.10 Front-end decks slowed by the drawn devices
 ------------------------------------------------

@@ -807,9 +807,9 @@ bank code 0, the lowest capacitance, at tt, slow_cold and fast_hot, so the
 bank has no step left below its optimum. The rectified current still meets
 its row: 17.90 uA at tt, 12.22 uA at slow_cold and 19.61 uA at fast_hot
 (``rect`` bench, extracted rectifier, ``signoff run
-signoff/drawn/rect.toml``). The fixed pair of the bank should be made
-smaller before the switch-over, and the bank's span checked again on the
-whole chain.
+signoff/drawn/rect.toml``, a configuration since replaced by
+``signoff/core.toml``). The bank's fixed pair has since been made smaller
+(5.9).
 
 5.5 rhigh without its implant and extraction block
 --------------------------------------------------
@@ -846,7 +846,7 @@ was therefore not taken: the schematics keep the 7 um pair and their wire
 estimates, the drawn leaves stay under ``signoff/drawn/``, and the next step
 is a stand-in that carries the rectifier's capacitance together with the
 3 um pair. These runs were made outside CI and are schematic and extracted
-figures as stated.
+figures as stated. Sections 5.8 and 5.9 take those steps.
 
 5.8 Rectifier capacitance in the match stand-in
 -----------------------------------------------

@@ -20,7 +20,7 @@ set parts {
 
 set offset        0.1
 set run_time      1.0e-6
-set narrow_time   0.6e-6
+set short_time    0.6e-6
 set rest_step     10e-9
 set search_time   0.15e-6
 set search_level  1.1
@@ -29,9 +29,8 @@ set clamp_ratio   1.091
 set state_floor   0.5
 set vout_limit    1.0
 
-# Held points of the bracket in progress, and those that run the full time
+# Held points of the bracket in progress
 set held_points [dict create]
-set full_points {}
 
 # Solver settings tried in turn for the operating point
 set op_ladder {
@@ -385,9 +384,11 @@ proc point_run {bench base vstore tstop} {
     return $run
 }
 
-# The starts, the limit point and every outward step run the full 1 us.
-# Points that narrow a pair run 0.6 us, which reads the rectified current
-# within 0.3% of a 1.5 us run (design note 1.1).
+# The core runs 1 us at every point. The front end runs 0.6 us for a row
+# with a minimum, which reads the rectified current 0.01 to 1.2% below a
+# 1 us run because the stage capacitors are still charging (design note
+# 1.11), so the level can only read low, on the failing side. A row with a
+# maximum keeps 1 us.
 proc held_point {bench header base vstore} {
     # Below about 0.5 V the static pins read low and the reference is not
     # up, so no held point there is in any bench's state
@@ -396,12 +397,9 @@ proc held_point {bench header base vstore} {
             core is out of its state"
     }
     set name [format "%s_%05d" $bench [expr {round($vstore * 1e4)}]]
-    set levels [lsort -real [dict keys $::held_points]]
-    set inside [expr {[llength $levels] >= 2 && $vstore > [lindex $levels 0]
-        && $vstore < [lindex $levels end] && $vstore ni $::full_points}]
-    set run [point_run $bench $base $vstore \
-        [expr {$inside ? $::narrow_time : $::run_time}]]
-    set front [ladder_run front $header ${name}_front $run]
+    set run [point_run $bench $base $vstore $::run_time]
+    set front_run [dict merge $run [dict create tstop [dict get $base front_time]]]
+    set front [ladder_run front $header ${name}_front $front_run]
     set rest  [ladder_run rest $header ${name}_rest $run]
     check_state $bench $run $rest
     set inet [expr {[spice::figure $front inet] + [spice::figure $rest inet]}]
@@ -474,9 +472,9 @@ proc guess {bench header base low high} {
 # bracket width; returns the figures of the held point at the failing end
 proc level {bench header base side centre limit} {
     set ::held_points [dict create]
+    dict set base front_time [expr {$side eq "min" ? $::short_time : $::run_time}]
     set starts [list [expr {$centre - $::offset}] [expr {$centre + $::offset}] $limit]
     set starts [lmap level $starts {format %.4f $level}]
-    set ::full_points $starts
     dict set base idle_below [lindex $starts 1]
     lassign [bracket::narrow [list held_point $bench $header $base] $starts \
         [list guess $bench $header $base]] low high

@@ -107,6 +107,22 @@ also forced high the operating point converges at the first setting. A
 held level is one the store reaches after start-up, so the reference is
 up there.
 
+1.11 Front-end runs over the CPU budget
+--------------------------------------
+
+With every held point's front end run for 1 us, the RF benches spent about
+50 of CI's 177 CPU-minutes in front-end runs. The front end is bound by its
+time step (50 points a carrier cycle), so solver tolerances change little:
+reltol 1e-3 instead of 1e-4 saved 5% and moved the current by 0.002%. A
+0.6 us run reads the rectified current low against a 1 us run, because the
+stage capacitors are still charging from their start state: by 0.01% on
+rf_vout at fast_hot and 2.50 GHz (held at 0.965 V) and by 1.2% on rf_low at
+slow_cold, -14 dBm and 2.40 GHz (held at 0.70 V), both schematic. A low
+current moves a level down, which is the failing side of a row with a
+minimum, so rf_vout, rf_low and main now run every front end for 0.6 us.
+rf_clamp, whose row has a maximum, keeps 1 us at every point, narrowing
+points included.
+
 2. Detector
 ===========
 

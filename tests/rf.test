@@ -111,7 +111,7 @@ proc use_real_runs {} {
 
 test rf-4.1 {the net current is the rectifier's less the core's, at the same VSTORE} -setup use_fake_runs -cleanup use_real_runs -body {
     set ::env(SIGNOFF_DIR) [makeDirectory rf]
-    set net [held_point rf_vout "* header" [dict merge $rf_on {idle_below 1.2}] 1.01]
+    set net [held_point rf_vout "* header" [dict merge $rf_on {idle_below 1.2 front_time 6e-7}] 1.01]
     format %.3f [expr {$net * 1e6}]
 } -result 2.300
 
@@ -127,13 +127,14 @@ test rf-4.3 {a min row prints the low end of the narrowed pair, below the level}
         [expr {[dict get $figures vstore] > 1.125 - 0.02}]
 } -result {1 1}
 
-test rf-4.4 {narrowing points run 0.6 us, the starts and the limit point 1 us} -setup use_fake_runs -cleanup use_real_runs -body {
+test rf-4.4 {a min row runs its front end 0.6 us, a max row 1 us, at every point} -setup use_fake_runs -cleanup use_real_runs -body {
     set ::front_times [dict create]
     level rf_vout "* header" [dict merge $rf_on {idle_below 0}] min 1.08 1.01
-    set full [lmap vstore {0.9800 1.1800 1.0100} {dict get $::front_times $vstore}]
-    set narrowing [lsort -unique [dict values [dict remove $::front_times 0.9800 1.1800 1.0100]]]
-    list $full $narrowing
-} -result {{1e-6 1e-6 1e-6} 6e-7}
+    set low [lsort -unique [dict values $::front_times]]
+    set ::front_times [dict create]
+    level rf_clamp "* header" [dict merge $rf_on {idle 0 idle_below 0}] max 1.08 1.30
+    list $low [lsort -unique [dict values $::front_times]] [dict size $::front_times]
+} -result {6e-7 1e-6 5}
 
 test rf-4.5 {PGOOD follows the level above the rising threshold where the row lets it} -body {
     set base [dict merge $rf_off {idle_below 1.0 pgood_above 1.094}]

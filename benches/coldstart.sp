@@ -31,6 +31,10 @@ xrrect    rectp    vstore   0        rppd  w=1u l=270u b=0 m=1
 * nA branches need a tighter current tolerance than the default 1 pA
 .option abstol=1e-14
 
+* Integrate with backward Euler. Second-order gear stops with 'timestep too
+* small' while the comparator's output chain switches at PGOOD's rise.
+.option maxord=1
+
 .control
 save v(vstore) v(pgood) v(bgood) v(vout)
 tran 0.1u 500u

@@ -44,6 +44,10 @@ xrfeed    feed     vstore   0        rppd  w=1u l={rfeed / 260 * 1u} b=0 m=1
 * nA branches need a tighter current tolerance than the default 1 pA
 .option abstol=1e-14
 
+* Integrate with backward Euler. Second-order gear stops with 'timestep too
+* small' while the comparator's output chain switches at PGOOD's rise.
+.option maxord=1
+
 .control
 save v(vstore) v(bgood) @n.xclamp.xmcl.nsg13_hv_nmos[ids]
 
@@ -57,6 +61,7 @@ let tsettle = tstop - 50u
 let tearly = tstop - 100u
 let tmid = tstop - 75u
 tran 20n $&tend 0 20n
+let tlast = time[length(time) - 1]
 meas tran top max v(vstore) from=$&tsettle to=$&tend
 meas tran bottom min v(vstore) from=$&tsettle to=$&tend
 meas tran early avg v(vstore) from=$&tearly to=$&tmid
@@ -69,12 +74,16 @@ let drift = abs(late - early)
 let share = sink / ifeed
 echo "ripple: VSTORE $&bottom to $&top V, MCL $&sink A, drift $&drift V"
 
-* no figure unless the level has settled, the reference is up and MCL
-* carries most of the feed
-if drift < 2m & bgood_end > 0.9 * bottom & share > 0.5 & share < 1.05
-  echo "ripple_mv = $&ripple_mv"
+* no figure unless the run reached its end, the level has settled, the
+* reference is up and MCL carries most of the feed
+if tlast < tend - 1n
+  echo "ripple: the run stopped at $&tlast s"
 else
-  echo "ripple: no figure, share $&share, BGOOD $&bgood_end V"
+  if drift < 2m & bgood_end > 0.9 * bottom & share > 0.5 & share < 1.05
+    echo "ripple_mv = $&ripple_mv"
+  else
+    echo "ripple: no figure, share $&share, BGOOD $&bgood_end V"
+  end
 end
 .endc
 

@@ -69,16 +69,15 @@ meas tran late avg v(vstore) from=$&tmid to=$&tsettle
 meas tran sink avg @n.xclamp.xmcl.nsg13_hv_nmos[ids] from=$&tsettle to=$&tend
 meas tran bgood_end find v(bgood) at=$&tend
 
-let ripple_mv = (top - bottom) * 1000
-let drift = abs(late - early)
-let share = sink / ifeed
-echo "ripple: VSTORE $&bottom to $&top V, MCL $&sink A, drift $&drift V"
-
 * no figure unless the run reached its end, the level has settled, the
 * reference is up and MCL carries most of the feed
 if tlast < tend - 1n
   echo "ripple: the run stopped at $&tlast s"
 else
+  let ripple_mv = (top - bottom) * 1000
+  let drift = abs(late - early)
+  let share = sink / ifeed
+  echo "ripple: VSTORE $&bottom to $&top V, MCL $&sink A, drift $&drift V"
   if drift < 2m & bgood_end > 0.9 * bottom & share > 0.5 & share < 1.05
     echo "ripple_mv = $&ripple_mv"
   else

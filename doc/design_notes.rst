@@ -688,6 +688,59 @@ mid-rail, the stop of 2.5. The bench now repeats a run that stops at
 maximum steps of 0.05 and 0.025 us, and at 0.05 us all 60 samples reach
 their end.
 
+3.21 Cold-start and ripple runs stopped at PGOOD's decision
+-----------------------------------------------------------
+
+With the comparator behind its hv header and the hv PGOOD hold, the
+cold-start transient stopped with 'timestep too small' and trouble with node
+vstore at 295 us at tt and 126 us at fast_hot, even at the 0.1 us maximum
+step of 3.18. The ripple runs at 10, 100 and 300 uA at
+fast_hot and at 10 uA at slow_cold stopped in the same way between 294 and
+598 us. In every stopped run the store was crossing the rising threshold and
+the comparator's second stage (O2) was falling through mid-rail, with its two
+inverters just starting to switch. PGOOD was still below 1 uV, the switch
+was open, the blanking node was at rest and the booster was idle. Every node
+was smooth up to the last accepted step, and none was floating.
+
+The stop is numerical, not a fault of the circuit. The fast_hot cold start
+with only the PD tie moved to the top of the netlist, which changes the
+matrix order and nothing else, reaches its end with PGOOD rising at 1.1254 V
+and a peak of 1.2389 V. The options in the following table were tried on the
+six runs that stopped (schematic, second-order gear unless named).
+
+=================================  ============================================
+Option                             Result
+=================================  ============================================
+itl4=100                           cold start at tt, the only run tried, stops
+                                   at 294.5 us as before
+rshunt=1e15                        5 of 6, ripple at fast_hot and 100 uA stops
+                                   at 295.6 us
+abstol=1e-12                       5 of 6, the same run stops
+pivrel=1e-2                        5 of 6, cold start at fast_hot stops at
+                                   125.5 us
+klu                                5 of 6, ripple at slow_cold and 10 uA stops
+                                   at 597.9 us
+method=trap                        6 of 6, but the cold start at slow_cold
+                                   then stops at 62.1 us
+maxord=1, backward Euler (kept)    6 of 6, and all 15 runs reach their end
+=================================  ============================================
+
+Both benches now integrate with backward Euler. The cold start then gives
+PGOOD rising at 1.1036, 1.0660 and 1.1254 V and peaks of 1.2319, 1.1988 and
+1.2386 V at tt, slow_cold and fast_hot (coldstart bench, schematic), within
+0.3 mV of the runs that reached their end under the other options. The ripple
+bench gives a figure in 11 of its 12 runs, at most 0.15 mV (slow_cold,
+1 uA, schematic), and now prints nothing from a run that stopped.
+
+The 1 uA ripple run at fast_hot still gives no figure, as in 3.17. A DC
+sweep of a copy of the deck with one supply source for each block
+(schematic) gives the comparator alone 1.01 uA at VSTORE = 1.10 V at
+fast_hot, against 330 nA at tt and 138 nA at slow_cold. A 1 uA feed therefore
+parks the store at 1.1174 V, below the threshold, with 0.16 nA in MCL. Above
+the threshold the macro still draws 0.95 uA there, so MCL could carry no more
+than about 5% of that feed. The row needs a comparator bias that does not
+grow this much at fast_hot, which has not been done.
+
 4. Load switch and wake
 =======================
 

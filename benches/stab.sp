@@ -42,11 +42,70 @@ equiet    quiet    0        hold 0   1
 
 * VSTORE is set through an inductor that is open for AC, so the store node
 * keeps the impedance of a current-fed rail
-vhold     hold     0        dc 1.2
+vhold     base     0        dc 1.36
+bramp     hold     base     v = -0.02 * max(v(sweep) - 1, 0)
 lhold     hold     vstore   1e12
 * 1 V across 1/isink lets the control block read isink as a current
 rtarget   target   0        {1 / isink}
 vtarget   target   0        dc 1
+
+* ----------------------------------------------------------------------------
+* Operating-point pins
+* ----------------------------------------------------------------------------
+* A cold operating point of this circuit does not converge at every corner,
+* and the transient one that ngspice then falls back on opens the 1e12 H
+* inductors and leaves VSTORE near 0 V. Each pin ties a node to its guide
+* source through exp(pinctl) siemens and an inductor that opens it for AC.
+* The sweep source releases the pins from 1 S to 4e-18 S over its first
+* unit (a factor e^2 a step of 0.05), and beyond it lowers the hold source
+* by 20 mV a unit. The guides start at tt values at 1.36 V.
+vsweep    sweep    0        dc 0
+bpinctl   pinctl   0        v = -40 * min(v(sweep), 1)
+vguide0   guide0   0        dc 0.9436
+bpin0     guide0   pin0     i = exp(v(pinctl)) * (v(guide0) - v(pin0))
+lpin0     pin0     gate_return 1e15
+vguide1   guide1   0        dc 0.3589
+bpin1     guide1   pin1     i = exp(v(pinctl)) * (v(guide1) - v(pin1))
+lpin1     pin1     xota.x   1e15
+vguide2   guide2   0        dc 1.1686
+bpin2     guide2   pin2     i = exp(v(pinctl)) * (v(guide2) - v(pin2))
+lpin2     pin2     xota.d1  1e15
+vguide3   guide3   0        dc 0.0676
+bpin3     guide3   pin3     i = exp(v(pinctl)) * (v(guide3) - v(pin3))
+lpin3     pin3     xota.nb  1e15
+vguide4   guide4   0        dc 0.3465
+bpin4     guide4   pin4     i = exp(v(pinctl)) * (v(guide4) - v(pin4))
+lpin4     pin4     xota.tail 1e15
+vguide5   guide5   0        dc 0.4042
+bpin5     guide5   pin5     i = exp(v(pinctl)) * (v(guide5) - v(pin5))
+lpin5     pin5     xota.inf 1e15
+vguide6   guide6   0        dc 0.4461
+bpin6     guide6   pin6     i = exp(v(pinctl)) * (v(guide6) - v(pin6))
+lpin6     pin6     xota.k   1e15
+vguide7   guide7   0        dc 1.3332
+bpin7     guide7   pin7     i = exp(v(pinctl)) * (v(guide7) - v(pin7))
+lpin7     pin7     xota.j   1e15
+vguide8   guide8   0        dc 0.4537
+bpin8     guide8   pin8     i = exp(v(pinctl)) * (v(guide8) - v(pin8))
+lpin8     pin8     tap_clamp 1e15
+vguide9   guide9   0        dc 1.1171
+bpin9     guide9   pin9     i = exp(v(pinctl)) * (v(guide9) - v(pin9))
+lpin9     pin9     ibclamp  1e15
+vguide10  guide10  0        dc 0.4042
+bpin10    guide10  pin10    i = exp(v(pinctl)) * (v(guide10) - v(pin10))
+lpin10    pin10    vref     1e15
+vguide11  guide11  0        dc 0.0885
+bpin11    guide11  pin11    i = exp(v(pinctl)) * (v(guide11) - v(pin11))
+lpin11    pin11    xdet.xref.vg 1e15
+vguide12  guide12  0        dc 1.072
+bpin12    guide12  pin12    i = exp(v(pinctl)) * (v(guide12) - v(pin12))
+lpin12    pin12    xdet.xref.pb 1e15
+vguide13  guide13  0        dc 0.5007
+bpin13    guide13  pin13    i = exp(v(pinctl)) * (v(guide13) - v(pin13))
+lpin13    pin13    xdet.xref.vh 1e15
+vguide14  guide14  0        dc 0.0529
+bpin14    guide14  pin14    i = exp(v(pinctl)) * (v(guide14) - v(pin14))
+lpin14    pin14    xdet.xref.x 1e15
 
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
@@ -67,40 +126,96 @@ vtarget   target   0        dc 1
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]
+set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x )
 
-* The level comes from one DC sweep, whose points each start from their
-* neighbour. Separate operating points fail now and then to converge on the
-* detector's logic, and any failure voids the run. The sink current grows
+* ----------------------------------------------------------------------------
+* Level search
+* ----------------------------------------------------------------------------
+* The pins are released at 1.36 V, and the hold source then steps down 1 mV
+* a point, each point starting from its neighbour. Going down keeps PGOOD
+* high, because the rising threshold, where the comparator flips, lies
+* below the sweep. A point that fell back to a transient operating point has
+* VSTORE away from the hold source and is skipped. The sink current grows
 * about sevenfold a millivolt, so the crossing is interpolated on its log.
 let target = 0
 let level = 0
 let found = 0
+let fraction = 0
+let skipped = 0
+let released = 0
 let sink = 0
-dc vhold 1.0 1.4 1e-3
+dc vsweep 0 13 0.05
 let const.target = -i(vtarget)[0]
 let sink = ln(abs(@n.xmcl.nsg13_hv_nmos[ids]) + 1e-18) - ln(const.target)
 let sweep = v(hold)
+let valid = (abs(v(vstore) - sweep) lt 1e-6) & (v(bgood) gt 0.9 * sweep) & (v(pgood) gt 0.9 * sweep)
+let valid = valid & (v(pinctl) lt -39.9)
 let points = length(sink)
-let k = 1
+let k = 21
 while k < points
-  if const.found = 0 & sink[k - 1] < 0 & sink[k] >= 0
-    let fraction = -sink[k - 1] / (sink[k] - sink[k - 1])
-    let const.level = sweep[k - 1] + fraction * (sweep[k] - sweep[k - 1])
-    let const.found = 1
+  if valid[k] = 0
+    let const.skipped = const.skipped + 1
+  end
+  if const.found = 0 & valid[k - 1] > 0 & valid[k] > 0 & sink[k - 1] >= 0 & sink[k] < 0
+    let const.fraction = sink[k - 1] / (sink[k - 1] - sink[k])
+    let const.level = sweep[k - 1] + const.fraction * (sweep[k] - sweep[k - 1])
+    let const.found = k
   end
   let k = k + 1
 end
+echo "stab: $&points sweep points, $&const.skipped skipped, level $&const.level V"
 
+* guides at the level, interpolated between the two points around it
+if const.found > 0
+  let above = const.found - 1
+  let index = 0
+  foreach node $pinned
+    let guide = v($node)[above] + const.fraction * (v($node)[const.found] - v($node)[above])
+    alter vguide$&index dc = guide
+    let index = index + 1
+  end
+end
+
+* ----------------------------------------------------------------------------
+* Operating point at the level
+* ----------------------------------------------------------------------------
+* The pins are released again at the level. The last point is the free
+* circuit there, and its nodes become the guides of the pinned operating
+* point of the AC analysis. Pins that pass no current show that this
+* operating point is the free one.
 alter vhold dc = const.level
+dc vsweep 0 1 0.05
+let last = length(v(vstore)) - 1
+let const.released = (abs(v(vstore)[last] - const.level) lt 1e-6) & (v(bgood)[last] gt 0.9 * const.level) & (v(pgood)[last] gt 0.9 * const.level)
+let index = 0
+foreach node $pinned
+  let guide = v($node)[last]
+  alter vguide$&index dc = guide
+  let index = index + 1
+end
+
+alter vsweep dc = 0
 op
 let const.sink = @n.xmcl.nsg13_hv_nmos[ids]
 let vstore_op = v(vstore)
-let bgood_op = v(bgood)
+let pin_current = 0
+let index = 0
+foreach node $pinned
+  let current = abs(i(vguide$&index))
+  if current > pin_current
+    let pin_current = current
+  end
+  let index = index + 1
+end
 let sink_error = abs(const.sink - const.target) / const.target
-let held = (sink_error lt 0.05) & (bgood_op gt 0.9 * vstore_op) & (const.found gt 0)
+let held = (const.found gt 0) & (const.released gt 0) & (sink_error lt 0.05) & (abs(vstore_op - const.level) lt 1e-6)
+let held = held & (v(bgood) gt 0.9 * vstore_op) & (v(pgood) gt 0.9 * vstore_op) & (pin_current lt 1e-12)
 set held = "$&held"
-echo "stab: VSTORE $&vstore_op V, MCL $&const.sink A for $&const.target A"
+echo "stab: VSTORE $&vstore_op V, MCL $&const.sink A for $&const.target A, pins $&pin_current A"
 
+* ----------------------------------------------------------------------------
+* Loop gain
+* ----------------------------------------------------------------------------
 ac dec 40 1m 1g
 let loop = -v(gate_return) / v(gate_drive)
 let gain = db(loop)

@@ -56,9 +56,10 @@ vtarget   target   0        dc 1
 * and the transient one that ngspice then falls back on opens the 1e12 H
 * inductors and leaves VSTORE near 0 V. Each pin ties a node to its guide
 * source through exp(pinctl) siemens and an inductor that opens it for AC.
-* The sweep source releases the pins from 1 S to 4e-18 S over its first
-* unit (a factor e^2 a step of 0.05), and beyond it lowers the hold source
-* by 20 mV a unit. The guides start at tt values at 1.36 V.
+* The sweep source releases the pins from 1 S to 4e-18 S over its first unit
+* (a factor e^2 a step of 0.05) and beyond it lowers the hold source by
+* 20 mV a unit. The guides start at tt values at 1.36 V. The pins must stay
+* in the order of the list 'pinned' in the control block.
 vsweep    sweep    0        dc 0
 bpinctl   pinctl   0        v = -40 * min(v(sweep), 1)
 vguide0   guide0   0        dc 0.9436
@@ -110,11 +111,10 @@ lpin14    pin14    xdet.xref.x 1e15
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
 * ----------------------------------------------------------------------------
-* Without it the operating point at the first sweep point or at the level
-* does not converge at some at-combinations. A failed operating point falls
-* back to a transient one, in which the hold inductor is open, and at
-* fast_hot that left VSTORE at 0.41 V with the hold source at 1.22 V. Logic-high nodes are given at
-* 1.2 V, which is close enough over the whole sweep.
+* The pinned first point of the level search still needs it for the
+* comparator and the bias-good logic, and without it does not converge at
+* slow_cold. Logic-high nodes are given at 1.2 V, which is close enough for
+* every point that starts cold.
 .nodeset  v(xdet.xref.vg)=0.0875   v(xdet.xref.pb)=0.913     v(xdet.xref.vh)=0.500
 .nodeset  v(xdet.xref.x)=0.0514    v(xdet.xref.ng)=0.009     v(xdet.xref.nh)=0.009
 .nodeset  v(xdet.xref.boost)=0     v(xdet.xref.pbb)=1.2      v(xdet.xref.vgb)=0

@@ -135,13 +135,15 @@ set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota
 * a point, each point starting from its neighbour. Going down keeps PGOOD
 * high, because the rising threshold, where the comparator flips, lies
 * below the sweep. A point that fell back to a transient operating point has
-* VSTORE away from the hold source and is skipped. The sink current grows
-* about sevenfold a millivolt, so the crossing is interpolated on its log.
+* VSTORE away from the hold source, and the points after it can settle on
+* slightly different values of the rhigh string (1.6 mV of level seen at
+* slow_cold), so any such point voids the run. The sink current grows about
+* sevenfold a millivolt, so the crossing is interpolated on its log.
 let target = 0
 let level = 0
 let found = 0
 let fraction = 0
-let skipped = 0
+let failed = 0
 let released = 0
 let sink = 0
 dc vsweep 0 13 0.05
@@ -151,11 +153,21 @@ let sweep = v(hold)
 let valid = (abs(v(vstore) - sweep) lt 1e-6) & (v(bgood) gt 0.9 * sweep) & (v(pgood) gt 0.9 * sweep)
 let valid = valid & (v(pinctl) lt -39.9)
 let points = length(sink)
+if points < 261
+  let const.failed = const.failed + 1
+end
+let k = 0
+while k < points
+  if valid[k] = 0 & k >= 20
+    let const.failed = const.failed + 1
+  end
+  if abs(v(vstore)[k] - sweep[k]) > 1e-6
+    let const.failed = const.failed + 1
+  end
+  let k = k + 1
+end
 let k = 21
 while k < points
-  if valid[k] = 0
-    let const.skipped = const.skipped + 1
-  end
   if const.found = 0 & valid[k - 1] > 0 & valid[k] > 0 & sink[k - 1] >= 0 & sink[k] < 0
     let const.fraction = sink[k - 1] / (sink[k - 1] - sink[k])
     let const.level = sweep[k - 1] + const.fraction * (sweep[k] - sweep[k - 1])
@@ -163,7 +175,7 @@ while k < points
   end
   let k = k + 1
 end
-echo "stab: $&points sweep points, $&const.skipped skipped, level $&const.level V"
+echo "stab: $&points sweep points, $&const.failed failed, level $&const.level V"
 
 * guides at the level, interpolated between the two points around it
 if const.found > 0
@@ -186,6 +198,13 @@ end
 alter vhold dc = const.level
 dc vsweep 0 1 0.05
 let last = length(v(vstore)) - 1
+let k = 0
+while k <= last
+  if abs(v(vstore)[k] - const.level) > 1e-6
+    let const.failed = const.failed + 1
+  end
+  let k = k + 1
+end
 let const.released = (abs(v(vstore)[last] - const.level) lt 1e-6) & (v(bgood)[last] gt 0.9 * const.level) & (v(pgood)[last] gt 0.9 * const.level)
 let index = 0
 foreach node $pinned
@@ -208,7 +227,7 @@ foreach node $pinned
   let index = index + 1
 end
 let sink_error = abs(const.sink - const.target) / const.target
-let held = (const.found gt 0) & (const.released gt 0) & (sink_error lt 0.05) & (abs(vstore_op - const.level) lt 1e-6)
+let held = (const.failed eq 0) & (const.found gt 0) & (const.released gt 0) & (sink_error lt 0.05) & (abs(vstore_op - const.level) lt 1e-6)
 let held = held & (v(bgood) gt 0.9 * vstore_op) & (v(pgood) gt 0.9 * vstore_op) & (pin_current lt 1e-12)
 set held = "$&held"
 echo "stab: VSTORE $&vstore_op V, MCL $&const.sink A for $&const.target A, pins $&pin_current A"

@@ -596,7 +596,8 @@ TAP_CLAMP in the bench that the clamp does not have (3.5), now removed. At
 fast_hot, four of the six runs gave no figure. The operating point at the
 found level failed and fell back to a transient one, in which the hold
 inductor is open, and left VSTORE at 0.41 V with the hold source at 1.22 V.
-A node set of 1.2 V on VSTORE cures it.
+A node set of 1.2 V on VSTORE cured it then. Note 3.21 gives the bench's
+present operating point.
 
 3.16 Power-down current
 -----------------------
@@ -687,6 +688,100 @@ PGOOD's rising threshold with the comparator's second stage falling through
 mid-rail, the stop of 2.5. The bench now repeats a run that stops at
 maximum steps of 0.05 and 0.025 us, and at 0.05 us all 60 samples reach
 their end.
+
+3.21 Stability bench without a figure
+-------------------------------------
+
+On the merged design, 8 of the 18 stability runs gave no figure, with the
+AC operating point at VSTORE near 0 V. The level sweep rose from 1.0 V and,
+at fast_hot on 1 nF, stopped at 1.119 V, where PGOOD rises and the
+comparator's flip leaves no neighbouring solution. The transient operating
+point that ngspice falls back on failed on 1 nF and the sweep was dropped,
+so the bench ran its operating point at a level of 0 V. In the other runs
+the sweep ended, but the separate operating point at the found level did
+not converge from its cold start. ngspice then fell back on a transient
+one, in which the 1e12 H hold and break inductors are open, and VSTORE sat
+near 0 V. A cold operating point converged only with node sets close to
+the corner's own values for the reference and the clamp amplifier, and the
+tt values in the deck are too far off at slow_cold. ngspice starts every
+analysis from its node sets, so the sweep's solution does not carry over
+to the AC analysis.
+
+The bench now pins 15 nodes of the reference and the clamp amplifier to
+guide sources, each through a conductance of exp(pinctl) siemens and a
+1e15 H inductor that opens it for AC. One DC sweep releases the pins at
+1.36 V from 1 S to 4e-18 S and then lowers the hold source in 1 mV steps to
+1.12 V. Going down keeps PGOOD high throughout. A second sweep releases the
+pins at the level, starting from guides interpolated between the two points
+around it, and its last point, the free circuit at the level, supplies the
+guides of the pinned operating point of the AC analysis. A figure is
+printed only where that operating point holds VSTORE at the level within
+1 uV, MCL within 5% of isink, PGOOD and bias-good high and every pin below
+1 pA, and where no point of either sweep fell back to a transient operating
+point. After such a fallback the later points can settle on slightly
+different values of the rhigh string: a trial release from 1.30 V found the
+slow_cold level at 100 nA 1.6 mV higher than the free sweep.
+
+Every one of the 18 runs now gives a figure, with no fallback, at most
+4.3 fA in a pin and MCL within 0.3% of isink. Where the earlier bench gave
+a figure the two agree within 0.1 deg. The 18 runs take 49 CPU-seconds,
+down from 690. A copy of the deck with one guide moved by
+0.5 V after the release (0.42 uA in its pin), and one with an isink of
+100 mA that the sweep never reaches, printed no figure. The margins are
+given in the following table (stab bench, trim code 8, schematic).
+
+=========  ===========  ==========  ===========  ===========  ==========  ===========
+Corner     1 nF 100 nA  1 nF 10 uA  1 nF 300 uA  1 uF 100 nA  1 uF 10 uA  1 uF 300 uA
+=========  ===========  ==========  ===========  ===========  ==========  ===========
+tt         48.3         48.9        30.1         92.1         88.4        78.5
+slow_cold  35.1         34.3        43.3         92.0         83.0        81.7
+fast_hot   79.4         39.7        44.7         92.4         91.4        89.0
+=========  ===========  ==========  ===========  ===========  ==========  ===========
+
+At the crossings of make crossings, sf and fs at 70 C and ff with wcs
+passives give a figure in all 18 runs (worst 32.9 deg, sf at 70 C on 1 nF
+at 300 uA). At sf and fs at 0 C and at ss with bcs passives the pinned
+first point or its release does not converge from the tt guides, and these
+runs give no figure. Guides at slow_cold values mend fs at 0 C only.
+
+3.22 Phase margin on 1 nF, continued
+------------------------------------
+
+Opened at the MCL gate, the loop is close to L = N Y / (sC + Y), with N the
+MCL to MD ratio of about 25, C the store and Y the admittance through which
+M2 draws the amplifier's output current from VSTORE. Y is gm of M2 times
+(1 + A), where A is the gain from VSTORE to X, and falls with X's pole. The
+DC loop gain is therefore close to N (26.3 dB at tt and 300 uA, 28.3 dB at
+100 nA). At 300 uA, Y is a few mS below X's pole and resonates with the
+store near 20 kHz, and the phase recovers only above Y's zero, near X's
+pole times (1 + A). At 100 nA the crossover lies near N Y / C, about 8 kHz
+at tt, on top of X's pole. Because M2 and MD run in weak inversion there,
+N Y is the sink current times (1 + A) over n Ut whatever their sizes, so
+only a faster X (more first-stage current), a smaller A (more regulation
+error) or a larger store moves it.
+
+A capacitor from X to VSS lowers X's pole and Y's zero with it. The
+attempts in the following table were run on copies of the stab deck on
+1 nF with a cap_cmim added to clamp_ota (schematic, margins in deg for
+100 nA, 10 uA and 300 uA).
+
+==================================  ================  ================  ================
+Change                              tt                slow_cold         fast_hot
+==================================  ================  ================  ================
+Present design                      48.3  48.9  30.1  35.1  34.3  43.3  79.4  39.7  44.7
+X to VSS, 4.2 um square (30 fF)     30.3  76.2  77.8  26.9  73.2  88.6  60.6  35.4  75.3
+X to VSS, 8 um square (0.1 pF)      28.1  86.1  89.6  32.9  86.3  93.5  43.5  50.1  87.0
+X to VSS, 11.3 um square (0.2 pF)   30.7  89.5  92.2  40.4  89.9  94.3  37.0  62.7  90.4
+X to VSTORE, 11.3 um square         11.2   9.0  75.8   7.9  19.6  86.6  27.9   5.0  20.9
+==================================  ================  ================  ================
+
+The capacitor to VSS mends 10 uA and 300 uA, but at 100 nA it brings X's
+pole down onto the store's and the margin there falls to between 27 and
+43 deg. A slower X also holds the gate back after the booster's pulse. A
+copy of the surge deck at slow_cold on 1 nF (schematic) peaks at 1.2956 V
+as drawn, 1.2992 V with 30 fF, 1.3900 V with 0.1 pF and 1.4199 V with
+0.2 pF. None of them is kept, and the row stays open at 30.1 deg (tt, 1 nF,
+300 uA).
 
 4. Load switch and wake
 =======================

@@ -31,7 +31,10 @@ proc clampoff::deck {header netlist code {step 0.1u}} {
     variable rfeed
     global root
     set lines [list "* rivwake clamp level at 300 uA, trim code $code" $header]
-    lappend lines ".option abstol=1e-14" \
+    # Backward Euler: second-order gear stopped in half the runs at the
+    # 0.5 us first step while the comparator decided. The level is read
+    # from a settled store, which the first-order method does not bias.
+    lappend lines ".option abstol=1e-14 maxord=1" \
         ".include $netlist" \
         ".include [file join $root spice detector.spice]" \
         ".include [file join $root spice clamp.spice]" \

@@ -56,8 +56,9 @@ that now covers it. A bench named here is a signoff bench of
      - high
      - Capacitor from VSTORE to the MCL gate, an OTA whose current rises
        when overdriven, gate resting just below threshold.
-     - ``surge``, ``stab`` with the divider in the loop (``stab`` prints no
-       figure yet and is listed in ``signoff/pending``).
+     - ``surge``, ``stab`` with the divider in the loop. Every ``stab`` run
+       gives a figure, and six runs on 1 nF miss 45 deg (worst 30.1 deg at
+       tt and 300 uA), so clamp_pm is listed in ``signoff/pending``.
    * - 5
      - PGOOD asserts before the reference is valid, or keeps a stale high
        across PD.
@@ -131,8 +132,8 @@ table.
      - The MCL gate is held low until bias-good by a pull-down driven from
        VSTORE alone, which needs no reference current.
      - ``coldstart`` (from 0 V on 1 nF through a resistive feed, PGOOD must
-       rise and VSTORE stay below 1.3 V). Its transient still stops in the
-       clamp, so both rows are listed in ``signoff/pending``.
+       rise and VSTORE stay below 1.3 V). It gives PGOOD at 1.066 V or above
+       and a peak of 1.239 V or below at every corner (schematic).
    * - 13
      - At fast_hot a step to 300 uA at 1.15 V on 1 nF reaches 1.3 V within
        0.5 us. The VSTORE-to-gate capacitor couples about 0.15 V and a
@@ -181,8 +182,11 @@ fix now in the design and the bench or run that covers it.
        (0.1 pF into the tail diode, a 0.3 pF edge booster) that draw
        nothing from MCL.
      - ``ripple`` (clamp_ripple, four feeds at every corner), ``coldstart``,
-       ``stab``. On the merged design several of these runs stop in ngspice
-       and the rows stand in ``signoff/pending``.
+       ``stab``. Both transients integrate with backward Euler, with which
+       every run reaches its end (design note 3.21), and every ``stab`` run
+       gives a figure (3.22). The 1 uA ripple run at fast_hot gives no
+       figure, because the comparator alone draws 1.01 uA there, so
+       clamp_ripple stands in ``signoff/pending``.
    * - 16
      - With PD high at fast_hot and 1.15 V the macro drew 114.9 nA against
        50 nA. The comparator and its lv logic stayed on VSTORE (25 nA),

@@ -74,8 +74,11 @@ signoff: build
 # Long runs outside CI, results recorded in the README
 # ----------------------------------------------------------------------------
 
+# VSTART=V starts the store at V (the held bracket's level) instead of the
+# clamp's onset
 long-rf-vout: build
-	signoff sim $(LONG) long_rf_vout --corner tt --at freq=2.4e9
+	signoff sim $(LONG) long_rf_vout --corner tt --at freq=2.4e9 \
+	    $(if $(VSTART),--at vstart=$(VSTART))
 
 long-main: build
 	signoff sim $(LONG) long_main --corner tt

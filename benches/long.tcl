@@ -34,14 +34,18 @@ proc long_bench {bench} {
     switch -- $bench {
         long_rf_vout {
             # The clamp's amplifier runs on nA, so its gate needs tens of us
-            # to follow a store that charges into it. The run starts at the
-            # clamp's onset with every node at its operating point there,
-            # and the store then settles where the currents balance.
+            # to follow a store that charges into it. The run starts with
+            # every node at its operating point at a given VSTORE (the held
+            # bracket's level, as vstart), or else at the clamp's onset, and
+            # the store then moves toward the level where the currents
+            # balance.
+            set onset [expr {$::clamp_ratio * $rise}]
             set run [dict merge $base [dict create title "long rf_vout" \
-                vstart [format %.4f [expr {$::clamp_ratio * $rise}]]]]
+                vstart [format %.4f [parameter vstart $onset]]]]
             set figures [ladder_run chain $header $bench $run]
             check_state rf_vout $run $figures
             puts "long_vstore_v = [format %.4f [spice::figure $figures vstore_avg]]"
+            puts "long_vstore_end_v = [format %.4f [spice::figure $figures vstore_end]]"
             puts "long_vout_v = [format %.4f [spice::figure $figures vout_avg]]"
         }
         long_main {

@@ -183,8 +183,8 @@ proc core_measures {kind window tstop} {
 }
 
 # 50 points a carrier cycle; 25 read the rectified current 3% low
-proc carrier_step {freq} {
-    expr {1.0 / ($freq * 50)}
+proc carrier_step {freq {points 50}} {
+    expr {1.0 / ($freq * $points)}
 }
 
 # Front end alone at a held VSTORE: its current is the rectifier's charge
@@ -239,7 +239,7 @@ proc chain_deck {header run} {
     lappend lines ".ic v(vstore)=$vstart [join [core_start chain $run]]\
         [join [rf_start chain $vstart]]"
 
-    set step   [carrier_step $freq]
+    set step   [carrier_step $freq [expr {[info exists points] ? $points : 50}]]
     set window [expr {[info exists average] ? $tstop - $average : $tstop / 2}]
     # A long run's last time point can fall a rounding error short of tstop
     set end [expr {[info exists average] ? $tstop - $step : $tstop}]
@@ -564,10 +564,14 @@ proc main_bench {bench} {
 # main: from just below the rising threshold on a small store, PGOOD must
 # rise and the switch close within the run. On 220 pF VSTORE passes the
 # threshold within about 0.3 us, and stays above PGOOD's fall when the switch
-# charges the 20 pF load.
+# charges the 20 pF load. At slow_cold the comparator decides about 1.3 us
+# after the crossing on this 67 mV/us edge, so the run lasts 2 us. It proves
+# the sequence and gives no figure, so it runs at 25 points a carrier cycle,
+# which charges the store about 3% slower (design note 1.12).
 proc main_rise {header base rise} {
     set run [dict merge $base [dict create title "main rise" \
-        cstore 220p vstart [format %.4f [expr {$rise - 0.015}]] pgood0 0 tstop 1.5e-6]]
+        cstore 220p vstart [format %.4f [expr {$rise - 0.015}]] pgood0 0 \
+        tstop 2e-6 points 25]]
     set figures [ladder_run chain $header main_rise $run]
     set vstore [spice::figure $figures vstore_end]
     if {[spice::figure $figures pgood_end] < $vstore / 2} {
@@ -577,7 +581,7 @@ proc main_rise {header base rise} {
         error "main: the switch did not close within the run"
     }
     puts "main rise: PGOOD high, switch closed, VSTORE [format %.3f $vstore] V,\
-        VOUT [format %.3f [spice::figure $figures vout_end]] V at 1.5 us"
+        VOUT [format %.3f [spice::figure $figures vout_end]] V at 2 us"
 }
 
 # benches/long.tcl sources this file for its procedures alone

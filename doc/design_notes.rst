@@ -123,6 +123,19 @@ minimum, so rf_vout, rf_low and main now run every front end for 0.6 us.
 rf_clamp, whose row has a maximum, keeps 1 us at every point, narrowing
 points included.
 
+1.12 Main's rise phase too short at slow_cold
+---------------------------------------------
+
+With the extracted core, main at slow_cold printed no figure, because PGOOD
+had not risen by the end of the 1.5 us rise phase (VSTORE 1.1657 V at the
+end, rising threshold 1.0874 V). The core alone, with VSTORE ramped at
+67 mV/us from 1.0724 V at slow_cold, raises PGOOD at 1.172 V, about 1.3 us
+after the crossing, and at 10 mV/us at 1.105 V (schematic detector). The
+rise phase now lasts 2 us. It gives no figure and only has to show PGOOD
+rising and the switch closing, so it runs at 25 points a carrier cycle,
+which charges the store about 3% slower (1.3) at about half the CPU time a
+microsecond.
+
 2. Detector
 ===========
 
@@ -851,6 +864,28 @@ copy of the surge deck at slow_cold on 1 nF (schematic) peaks at 1.2956 V
 as drawn, 1.2992 V with 30 fF, 1.3900 V with 0.1 pF and 1.4199 V with
 0.2 pF. None of them is kept, and the row stays open at 30.1 deg (tt, 1 nF,
 300 uA).
+
+3.24 Clamp benches over the CPU budget
+--------------------------------------
+
+The surge bench ran 2.5 ms at a 20 ns maximum step (about 2 CPU-minutes a
+run, and the planted narrow_shunt fault reruns all six), because coarser
+steps stopped with 'timestep too small' while the comparator decided during
+the precharge. It now starts from the operating point with the store at
+1.15 V, PGOOD high, the switch closed and bias-good up, held by the
+rectifier stand-in through its rppd, and steps the source at 10 us. The
+comparator then never switches, and the run reaches its end at a 0.2 us
+maximum step in about 8 CPU-seconds. The peak reads within 0.4 mV of a
+20 ns run of the same deck (1.2844 against 1.2846 V at tt and 1.2970
+against 1.2974 V at slow_cold on 1 nF, schematic), and 0.2 to 2.3 mV above
+the precharged run, whose store sat a little below 1.15 V at the step.
+
+The ripple bench reads the same ripple at a 50 ns maximum step as at
+20 ns, within 1 uV, in 22 instead of 55 CPU-seconds a run. The clamp-offset
+bench, whose level is read from a settled store, integrates with backward
+Euler as the cold-start and ripple benches do (3.21): all 20 samples at
+fast_hot then reach their end at the 0.5 us first step, with the same
+levels within 0.01 mV, in half the time.
 
 4. Load switch and wake
 =======================

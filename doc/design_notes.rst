@@ -877,8 +877,9 @@ rectifier stand-in through its rppd, and steps the source at 10 us. The
 comparator then never switches, and the run reaches its end at a 0.2 us
 maximum step in about 8 CPU-seconds. The peak reads within 0.4 mV of a
 20 ns run of the same deck (1.2844 against 1.2846 V at tt and 1.2970
-against 1.2974 V at slow_cold on 1 nF, schematic), and 0.2 to 2.3 mV above
-the precharged run, whose store sat a little below 1.15 V at the step.
+against 1.2974 V at slow_cold on 1 nF, schematic). Against the precharged
+run it reads 2.3 mV higher at tt, 1.4 mV higher at slow_cold and 0.2 mV
+lower at fast_hot on 1 nF, and the same on 1 uF.
 
 The ripple bench reads the same ripple at a 50 ns maximum step as at
 20 ns, within 1 uV, in 22 instead of 55 CPU-seconds a run. The clamp-offset

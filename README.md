@@ -101,10 +101,10 @@ before the merge was 1.2795 V at tt.
 
 ## 4. Tools and commands
 
-The project needs the machine's `signoff` command, ngspice 45, xschem, Tcl
-8.6 with tcltest, Python 3 with KLayout's `klayout` module, GNU make and the
-IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`); the drawn core also
-needs Magic. `signoff` is the project's sign-off. Only a last line of
+The project needs the machine's `signoff` command, ngspice 45, xschem, Magic,
+KLayout with its `klayout` Python module, Netgen, Tcl 8.6 with tcltest,
+Python 3, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT` (default
+`/opt/pdk`). `signoff` is the project's sign-off. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list, which is the state of this design.
 
@@ -112,17 +112,25 @@ The two commands below do all the set-up.
 
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
-| `make`      | netlists the schematics, builds the coil model and runs the whole circuit at -10 dBm at tt |
+| `make`      | netlists the schematics, builds the coil model, draws and extracts the core, and runs the whole circuit at -10 dBm at tt |
 | `make test` | runs the Tcl and Python unit tests and `signoff run` on every configuration in `signoff/` |
 
-`.ci/run` installs Tcl and make (and the `klayout` module where it is
-missing), prints `signoff/pending`, calls `make test`, and prints its wall
-time and the CPU time of all its child processes.
+`make build` draws the rectifier and the match bank in Magic
+(`layout/core.tcl`) into `build/layout/`, runs the project's own LU.b and
+wide-metal spacing measurement (`layout/rules.py`) on both layouts, extracts
+them with `signoff extract` and writes the netlists that the benches
+simulate (`layout/merge_devices.tcl` drops the dummies whose pins share one
+net and folds equal fingers into `m`). `signoff/core.toml` runs the kit's
+DRC, LVS, the extraction, the bank's Q and the planted layout fault on both
+cells, and `signoff/rivwake.toml` simulates them from their extracted
+netlists.
 
-Further targets run outside CI: `make layout` draws the rectifier and the
-match bank in Magic into `build/layout/` and runs the project's own LU.b and
-wide-metal spacing measurement (`layout/rules.py`) on both, `make drawn`
-signs them off from their layouts, `make pictures` renders
+`.ci/run` installs Tcl and make (and the `klayout` module where it is
+missing), checks that the simulators and layout tools are present, prints
+`signoff/pending`, calls `make test`, and prints its wall time and the CPU
+time of all its child processes.
+
+Further targets run outside CI: `make pictures` renders
 `doc/layout_rect.png` and `doc/layout_capbank.png`, and `make crossings`,
 `make long-rf-vout`, `make long-main` and `make rf-step` are the runs of
 section 5.

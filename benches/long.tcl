@@ -63,9 +63,12 @@ proc long_bench {bench} {
             puts "long_vout_v = [format %.4f [spice::figure $figures vout_avg]]"
         }
         rf_step {
+            # step_time and points lengthen the run and coarsen its carrier
+            # step, for a store that the clamp's edge booster holds back
             set run [dict merge $base [dict create title "step to -5 dBm" \
                 pin_dbm -5 cstore 1n vstart [format %.4f $centre] \
-                tstop 10e-6 average 1e-6]]
+                tstop [parameter step_time 10e-6] average 1e-6 \
+                points [parameter points 50]]]
             set figures [ladder_run chain $header $bench $run]
             puts "step_peak_v = [format %.4f [spice::figure $figures vstore_max]]"
             puts "step_end_v = [format %.4f [spice::figure $figures vstore_end]]"

@@ -9,10 +9,82 @@ comparator.sch  PGOOD comparator with tap-switched hysteresis
 ============================================================================} -300 -520 0 0 0.3 0.3 {}
 T {Power down and blanking, always on} 0 -300 0 0 0.3 0.3 {}
 T {Tap select, dummy and VREF filter, always on} 800 -300 0 0 0.3 0.3 {}
-T {Bias and input stage, on VDDC} 1800 -300 0 0 0.3 0.3 {}
+T {Input stage, on VDDC} 1800 -300 0 0 0.3 0.3 {}
 T {Second stage and buffers, on VDDC} 2700 -300 0 0 0.3 0.3 {}
 T {PGOOD gate and hold} 3400 -300 0 0 0.3 0.3 {}
 T {Wire loads, estimated} 0 460 0 0 0.3 0.3 {}
+T {Bias, on VDDC} 2050 380 0 0 0.3 0.3 {}
+T {The VGS of MNS over RB falls with corner and temperature about as fast
+as rhigh does, so I(RB) stays near 9 nA where IBCMP spreads 14 times.} 2050 960 0 0 0.2 0.2 {}
+N 2050 450 2600 450 {lab=VDDC}
+N 2050 900 2600 900 {lab=VSS}
+C {devices/lab_pin.sym} 2050 450 0 0 {name=l102 sig_type=std_logic lab=VDDC}
+C {devices/lab_pin.sym} 2050 900 0 0 {name=l103 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 520 0 0 {name=MPB w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {IBCMP diode} 2050 410 0 0 0.2 0.2 {}
+N 2120 450 2120 490 {lab=VDDC}
+N 2120 520 2150 520 {lab=VDDC}
+N 2150 520 2150 450 {lab=VDDC}
+N 2080 520 2080 580 {lab=IBCMP}
+N 2080 580 2120 580 {lab=IBCMP}
+N 2120 550 2120 580 {lab=IBCMP}
+N 2120 580 2200 580 {lab=IBCMP}
+N 2120 580 2120 620 {lab=IBCMP}
+C {devices/lab_pin.sym} 2120 620 0 0 {name=l25 sig_type=std_logic lab=IBCMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2220 520 0 0 {name=MPT w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one unit into MNS} 2170 410 0 0 0.2 0.2 {}
+N 2240 450 2240 490 {lab=VDDC}
+N 2240 520 2270 520 {lab=VDDC}
+N 2270 520 2270 450 {lab=VDDC}
+N 2200 520 2200 580 {lab=IBCMP}
+N 2240 550 2240 620 {lab=NS}
+N 2240 620 2240 690 {lab=NS}
+N 2240 620 2320 620 {lab=NS}
+C {devices/lab_wire.sym} 2280 620 0 0 {name=l110 sig_type=std_logic lab=NS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2220 720 0 0 {name=MNS w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense, 0.5/1 for the flattest VGS/R} 2080 760 0 0 0.2 0.2 {}
+N 2240 750 2240 900 {lab=VSS}
+N 2240 720 2270 720 {lab=VSS}
+N 2270 720 2270 900 {lab=VSS}
+N 2200 720 2200 800 {lab=VA}
+N 2200 800 2300 800 {lab=VA}
+N 2300 800 2360 800 {lab=VA}
+C {devices/lab_wire.sym} 2330 800 0 0 {name=l104 sig_type=std_logic lab=VA}
+C {sg13g2_pr/rhigh.sym} 2300 850 0 0 {name=RB w=0.5e-6 l=5000u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {13 MOhm} 2150 840 0 0 0.2 0.2 {}
+N 2300 800 2300 820 {lab=VA}
+N 2300 880 2300 900 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2340 520 0 0 {name=MPF w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2360 450 2360 490 {lab=VDDC}
+N 2360 520 2390 520 {lab=VDDC}
+N 2390 520 2390 450 {lab=VDDC}
+N 2320 520 2320 570 {lab=PF}
+N 2320 570 2360 570 {lab=PF}
+N 2360 550 2360 570 {lab=PF}
+N 2360 570 2360 590 {lab=PF}
+N 2360 570 2440 570 {lab=PF}
+N 2440 570 2440 520 {lab=PF}
+C {devices/lab_wire.sym} 2400 570 0 0 {name=l105 sig_type=std_logic lab=PF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 620 0 0 {name=MNR w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {follower onto RB} 2400 640 0 0 0.2 0.2 {}
+N 2360 650 2360 800 {lab=VA}
+N 2360 620 2390 620 {lab=VSS}
+N 2390 620 2390 900 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2460 520 0 0 {name=MPN w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2480 450 2480 490 {lab=VDDC}
+N 2480 520 2510 520 {lab=VDDC}
+N 2510 520 2510 450 {lab=VDDC}
+N 2480 550 2480 660 {lab=NT}
+N 2480 660 2480 690 {lab=NT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2460 720 0 0 {name=MNT w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail unit, 2 um long to lift its VDS} 2480 770 0 0 0.2 0.2 {}
+N 2440 720 2440 660 {lab=NT}
+N 2440 660 2480 660 {lab=NT}
+N 2480 660 2560 660 {lab=NT}
+C {devices/lab_pin.sym} 2560 660 0 1 {name=l26 sig_type=std_logic lab=NT}
+N 2480 750 2480 900 {lab=VSS}
+N 2480 720 2510 720 {lab=VSS}
+N 2510 720 2510 900 {lab=VSS}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=VSTORE}
 C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=VREF}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=TAP_RISE}
@@ -170,34 +242,6 @@ N 1800 -200 2550 -200 {lab=VDDC}
 N 1800 260 2550 260 {lab=VSS}
 C {devices/lab_pin.sym} 1800 -200 0 0 {name=l23 sig_type=std_logic lab=VDDC}
 C {devices/lab_pin.sym} 1800 260 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -140 0 0 {name=MPB w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {IBCMP diode, one unit} 1850 -250 0 0 0.2 0.2 {}
-N 1920 -200 1920 -170 {lab=VDDC}
-N 1920 -140 1950 -140 {lab=VDDC}
-N 1950 -140 1950 -200 {lab=VDDC}
-N 1880 -140 1880 -90 {lab=IBCMP}
-N 1880 -90 1920 -90 {lab=IBCMP}
-N 1920 -110 1920 -90 {lab=IBCMP}
-N 1920 -90 2000 -90 {lab=IBCMP}
-N 2000 -90 2000 -140 {lab=IBCMP}
-N 2000 -140 2030 -140 {lab=IBCMP}
-N 2000 -90 2000 -50 {lab=IBCMP}
-C {devices/lab_pin.sym} 2000 -50 0 0 {name=l25 sig_type=std_logic lab=IBCMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -140 0 0 {name=MPT w=2u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {four units} 2080 -190 0 0 0.2 0.2 {}
-N 2070 -200 2070 -170 {lab=VDDC}
-N 2070 -140 2100 -140 {lab=VDDC}
-N 2100 -140 2100 -200 {lab=VDDC}
-N 2070 -110 2070 60 {lab=NT}
-N 2070 60 2070 110 {lab=NT}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2050 140 0 0 {name=MNT w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2030 140 2030 60 {lab=NT}
-N 2030 60 2070 60 {lab=NT}
-N 2030 60 1990 60 {lab=NT}
-C {devices/lab_pin.sym} 1990 60 0 0 {name=l26 sig_type=std_logic lab=NT}
-N 2070 170 2070 260 {lab=VSS}
-N 2070 140 2100 140 {lab=VSS}
-N 2100 140 2100 260 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2250 -140 0 0 {name=ML1 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -140 0 0 {name=ML2 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {mirror load, small for little charge on O1} 2280 -250 0 0 0.2 0.2 {}
@@ -237,27 +281,21 @@ N 2370 60 2470 60 {lab=TL}
 N 2470 60 2470 30 {lab=TL}
 N 2370 60 2370 80 {lab=TL}
 C {devices/lab_wire.sym} 2370 60 0 0 {name=l31 sig_type=std_logic lab=TL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 110 0 0 {name=MTL w=16u l=1u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail, 32 units of MNT: about 290 nA at tt, 140 nA at ss 0 C} 2390 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 110 0 0 {name=MTL w=8u l=2u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail, 16 units of MNT: 140 to 185 nA} 2390 90 0 0 0.2 0.2 {}
 N 2310 110 2330 110 {lab=NT}
 C {devices/lab_pin.sym} 2310 110 0 0 {name=l32 sig_type=std_logic lab=NT}
 N 2370 110 2400 110 {lab=VSS}
 N 2400 110 2400 260 {lab=VSS}
-N 2370 140 2370 150 {lab=TLS}
-N 2370 150 2370 160 {lab=TLS}
-C {devices/lab_wire.sym} 2370 150 0 0 {name=l33 sig_type=std_logic lab=TLS}
-C {sg13g2_pr/rhigh.sym} 2370 190 0 0 {name=RDEG w=0.5e-6 l=28u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-T {75 kOhm degeneration: the tail grows
-2.6 times from ss 0 C to ff 70 C, not 5} 2390 180 0 0 0.2 0.2 {}
-N 2370 220 2370 260 {lab=VSS}
+N 2370 140 2370 260 {lab=VSS}
 N 2700 -200 3250 -200 {lab=VDDC}
 N 2700 200 3250 200 {lab=VSS}
 C {devices/lab_pin.sym} 2700 -200 0 0 {name=l34 sig_type=std_logic lab=VDDC}
 C {devices/lab_pin.sym} 2700 200 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -140 0 0 {name=MO2P w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 140 0 0 {name=MO2N w=0.5u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 140 0 0 {name=MO2N w=1u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {second stage, small gate on O1} 2830 -190 0 0 0.2 0.2 {}
-T {one unit of NT} 2830 170 0 0 0.2 0.2 {}
+T {two units of NT} 2830 170 0 0 0.2 0.2 {}
 N 2740 -140 2780 -140 {lab=O1}
 C {devices/lab_pin.sym} 2740 -140 0 0 {name=l36 sig_type=std_logic lab=O1}
 N 2740 140 2780 140 {lab=NT}
@@ -403,8 +441,8 @@ C {devices/lab_pin.sym} 500 590 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 600 560 0 0 {name=CWTL model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 600 530 0 1 {name=l72 sig_type=std_logic lab=TL}
 C {devices/lab_pin.sym} 600 590 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 560 0 0 {name=CWTLS model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 700 530 0 1 {name=l74 sig_type=std_logic lab=TLS}
+C {sg13g2_pr/cap_cpara.sym} 700 560 0 0 {name=CWVA model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 700 530 0 1 {name=l74 sig_type=std_logic lab=VA}
 C {devices/lab_pin.sym} 700 590 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 800 560 0 0 {name=CWNT model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 800 530 0 1 {name=l76 sig_type=std_logic lab=NT}
@@ -442,3 +480,9 @@ C {devices/lab_pin.sym} 1800 590 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 560 0 0 {name=CWPGOOD model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1900 530 0 1 {name=l98 sig_type=std_logic lab=PGOOD}
 C {devices/lab_pin.sym} 1900 590 0 1 {name=l99 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 0 680 0 0 {name=CWNS model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 0 650 0 1 {name=l106 sig_type=std_logic lab=NS}
+C {devices/lab_pin.sym} 0 710 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 100 680 0 0 {name=CWPF model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 100 650 0 1 {name=l108 sig_type=std_logic lab=PF}
+C {devices/lab_pin.sym} 100 710 0 1 {name=l109 sig_type=std_logic lab=VSS}

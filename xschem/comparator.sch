@@ -102,16 +102,17 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MPDQ w=0.3u l=0.45u ng=1 m=1 m
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -60 0 0 {name=MPDP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MPDN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MPDM w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {hv NOR of PD and BGN: blanking also
-runs from a late BGOOD} 160 -190 0 0 0.2 0.2 {}
+T {hv NOR of PD and BGOODB: blanking also
+runs from a late BGOOD. BGOODB is near 0 V
+while VDDC is off, where PD holds PDB low.} 0 230 0 0 0.2 0.2 {}
 N 120 -200 120 -180 {lab=VSTORE}
 N 120 -120 120 -90 {lab=PDS}
 N 120 -150 150 -150 {lab=VSTORE}
 N 120 -60 150 -60 {lab=VSTORE}
 N 150 -200 150 -150 {lab=VSTORE}
 N 150 -150 150 -60 {lab=VSTORE}
-N 80 -150 30 -150 {lab=BGN}
-C {devices/lab_pin.sym} 30 -150 0 0 {name=l111 sig_type=std_logic lab=BGN}
+N 80 -150 30 -150 {lab=BGOODB}
+C {devices/lab_pin.sym} 30 -150 0 0 {name=l111 sig_type=std_logic lab=BGOODB}
 N 120 130 120 200 {lab=VSS}
 N 120 100 150 100 {lab=VSS}
 N 150 100 150 200 {lab=VSS}
@@ -127,31 +128,10 @@ N 220 -20 220 70 {lab=PDB}
 N 220 130 220 200 {lab=VSS}
 N 220 100 235 100 {lab=VSS}
 N 235 100 235 200 {lab=VSS}
-N 165 100 180 100 {lab=BGN}
-C {devices/lab_pin.sym} 165 100 0 0 {name=l112 sig_type=std_logic lab=BGN}
+N 165 100 180 100 {lab=BGOODB}
+C {devices/lab_pin.sym} 165 100 0 0 {name=l112 sig_type=std_logic lab=BGOODB}
 N 190 -20 190 -60 {lab=PDB}
 N 190 -60 250 -60 {lab=PDB}
-T {BGOOD inverter, always on} 0 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 300 0 0 {name=MBGP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MBGN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 120 260 120 270 {lab=VSTORE}
-C {devices/lab_pin.sym} 120 260 0 0 {name=l113 sig_type=std_logic lab=VSTORE}
-N 120 300 150 300 {lab=VSTORE}
-N 150 300 150 260 {lab=VSTORE}
-N 120 260 150 260 {lab=VSTORE}
-N 120 330 120 350 {lab=BGN}
-N 120 350 120 370 {lab=BGN}
-N 120 350 190 350 {lab=BGN}
-C {devices/lab_pin.sym} 190 350 0 1 {name=l114 sig_type=std_logic lab=BGN}
-N 80 300 80 350 {lab=BGOOD}
-N 80 350 80 400 {lab=BGOOD}
-N 40 350 80 350 {lab=BGOOD}
-C {devices/lab_pin.sym} 40 350 0 0 {name=l115 sig_type=std_logic lab=BGOOD}
-N 120 430 120 440 {lab=VSS}
-C {devices/lab_pin.sym} 120 440 0 0 {name=l116 sig_type=std_logic lab=VSS}
-N 120 400 150 400 {lab=VSS}
-N 150 400 150 440 {lab=VSS}
-N 120 440 150 440 {lab=VSS}
 C {devices/lab_wire.sym} 190 -60 0 0 {name=l4 sig_type=std_logic lab=PDB}
 C {sg13g2_pr/rhigh.sym} 250 -30 0 0 {name=RBL w=0.5e-6 l=1800u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 T {5 MOhm, with CBL about 2.5 us of blanking} 270 -90 0 0 0.2 0.2 {}
@@ -523,6 +503,3 @@ C {devices/lab_pin.sym} 0 710 0 1 {name=l107 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 100 680 0 0 {name=CWPF model=cparasitic C=1f spiceprefix=X}
 C {devices/lab_pin.sym} 100 650 0 1 {name=l108 sig_type=std_logic lab=PF}
 C {devices/lab_pin.sym} 100 710 0 1 {name=l109 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 680 0 0 {name=CWBGN model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 200 650 0 1 {name=l117 sig_type=std_logic lab=BGN}
-C {devices/lab_pin.sym} 200 710 0 1 {name=l118 sig_type=std_logic lab=VSS}

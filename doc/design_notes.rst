@@ -438,6 +438,73 @@ settling after the boost, and not only the comparator's kick (2.12), keeps
 it outside its 2% band. The boost copies' ratio to the core has not been
 changed, and the row stays open.
 
+2.22 Comparator current at fast_hot
+-----------------------------------
+
+The 1 uA ripple run at fast_hot gave no figure (3.21), because the
+comparator drew 0.85 uA at 1.15 V there. Its tail and second stage were
+multiples of IBCMP, which spreads 14 times over the corners, and the 75 kOhm
+degeneration of 2.14 only cut that to 5.6 times.
+
+The bias now comes from a small cell on VDDC. One unit of IBCMP feeds the
+sense device MNS (0.5/1 um), whose VGS is held across RB (rhigh, 13 MOhm)
+by the follower MNR. The VGS of that device at a few nA falls from 0.19 V at
+slow_cold to 0.09 V at fast_hot, while wcs rhigh at 0 C is 1.96 times bcs
+rhigh at 70 C, so I(RB) stays between 8 and 10 nA. MPF and MPN copy it into
+the diode MNT, and the tail is 16 units of MNT with no degeneration. MNT,
+MTL and MO2N are 2 um long, because with 1 um the diode's VDS of 58 mV at
+fast_hot made the tail 40% larger than its ratio. MO2N is two units, so the
+second stage sinks about 18 nA at every corner instead of 8 nA at slow_cold
+and 120 nA at fast_hot.
+
+The comparator's supply current was read from a DC sweep of the reference,
+the divider (code 8) and the comparator, with the comparator on its own
+supply source, PD low and PGOOD high (schematic). The sweep ran from 1.25 V
+down, and its first point is left out because its operating point came from
+ngspice's transient fallback. The figures in the following table are at
+1.15 V. pgood_fast_fall is the pgfast row at slow_cold, code 8.
+
+=============================  ========  ========  =========  ===============
+Comparator                     fast_hot  tt        slow_cold  pgood_fast_fall
+                               (nA)      (nA)      (nA)       slow_cold (V)
+=============================  ========  ========  =========  ===============
+32 units over 75 kOhm (2.14)   850       308       144        0.902
+VGS over rhigh, 16 units       255       178       166        0.906
+=============================  ========  ========  =========  ===============
+
+From 1.10 to 1.24 V the new comparator draws 250 to 264 nA at fast_hot,
+174 to 184 nA at tt and 163 to 172 nA at slow_cold. With PGOOD low the
+second stage adds its 18 nA. In the ripple bench at fast_hot and 1 uA the
+store now settles at 1.2204 V with 0.744 uA in MCL, so the macro itself
+draws 0.256 uA there, and the run gives 0 mV (schematic).
+
+2.23 PGOOD latched at power-up
+------------------------------
+
+With the bias of 2.22, sample 8 of thr at slow_cold (code 7) set PGOOD at
+0.95 V, 1 us after the bench's 20 us rise to that level, and PGOOD then held
+until the store fell to 0.933 V. BGOOD rose at 20.7 us while VREF was still
+at 0.34 V of its final 0.40 V, so TAP_RISE sat above VREFC. The comparator,
+biased within a few microseconds by the new cell, took this as a rise and
+selected TAP_FALL. The old bias took longer to come up than VREF took to
+settle, which hid the race.
+
+The PD inverter is now an hv NOR of PD and BGOODB, so the 5 MOhm and 0.5 pF
+blanking starts only once BGOOD is high. BGOODB comes from the comparator's
+lv inverter on VDDC. It sits near 0 V while VDDC is off, where PD already
+holds PDB low. Neither version of the gate draws static current.
+
+The first version of the gate had its own hv inverter of BGOOD. In a
+standalone copy of the failing sample's deck, BLANK then fell at 26 us, the
+comparator settled low at 22.4 us once VREFC had passed TAP_RISE, and PGOOD
+stayed below 14 mV over the first 60 us. In thr at slow_cold the sample
+then rose at 1.0927 V (code 7). The same version moved ref_startup at
+fast_hot on the 10 us ramp from 0.994 V to 1.00005 V, against a limit of
+1.0 V. VREF rises by only about 0.1 V per volt of VSTORE as it enters its 2%
+band, so a shift of 0.6 mV in VREF moves that figure by 6 mV. With BGOODB
+the same standalone copy of the startup deck gives 0.998 V, and thr at
+slow_cold gives the sample a rise of 1.1035 V (code 8, schematic).
+
 3. Clamp and load switch
 ========================
 

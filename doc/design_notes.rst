@@ -478,6 +478,21 @@ second stage adds its 18 nA. In the ripple bench at fast_hot and 1 uA the
 store now settles at 1.2204 V with 0.744 uA in MCL, so the macro itself
 draws 0.256 uA there, and the run gives 0 mV (schematic).
 
+The larger second-stage current also shortens the rising decision at
+slow_cold. The core (rivwake_core) was run with VSTORE driven by a PWL source
+from 1.0724 V, code 9, PD low, and PGOOD, the switch gate and BGOOD started
+at their settled levels. The rising threshold on slow ramps is 1.0874 V. The
+results are given in the following table (schematic).
+
+============  ===================  ===================
+Ramp          old bias, PGOOD at   new bias, PGOOD at
+============  ===================  ===================
+67 mV/us      1.1726 V (1.27 us)   1.1298 V (0.63 us)
+10 mV/us      1.1052 V (1.78 us)   1.0975 V (1.01 us)
+============  ===================  ===================
+
+The times in parentheses are counted from the crossing of 1.0874 V.
+
 2.23 PGOOD latched at power-up
 ------------------------------
 

@@ -184,9 +184,9 @@ fix now in the design and the bench or run that covers it.
      - ``ripple`` (clamp_ripple, four feeds at every corner), ``coldstart``,
        ``stab``. Both transients integrate with backward Euler, with which
        every run reaches its end (design note 3.21), and every ``stab`` run
-       gives a figure (3.22). The 1 uA ripple run at fast_hot gives no
-       figure, because the comparator alone draws 1.01 uA there, so
-       clamp_ripple stands in ``signoff/pending``.
+       gives a figure (3.22). The 1 uA ripple run at fast_hot reaches the
+       clamp since the comparator's bias was made flat over corners
+       (2.22).
    * - 16
      - With PD high at fast_hot and 1.15 V the macro drew 114.9 nA against
        50 nA. The comparator and its lv logic stayed on VSTORE (25 nA),
@@ -206,11 +206,13 @@ fix now in the design and the bench or run that covers it.
        fell at 0.605 V at slow_cold, because the comparator took about
        5 us to decide.
      - high
-     - The comparator's tail is 32 bias units over a 75 kOhm rhigh
-       (137 nA at slow_cold, 288 nA at tt), with light loads on the first
-       stage. It decides in 0.42 us at slow_cold and 0.11 us at tt.
+     - The comparator's tail is 16 units of a bias set by the VGS of a
+       small nMOS across a 13 MOhm rhigh, which stays flat over corners
+       (the comparator draws 166 nA at slow_cold, 178 nA at tt and 255 nA
+       at fast_hot), with light loads on the first stage. PGOOD falls at
+       0.906 V at slow_cold (design note 2.22).
      - ``pgfast`` at 42 mV/us and at the rated load, every corner;
-       ``main_corners``.
+       ``main_corners``; ``ripple`` at 1 uA and fast_hot.
    * - 18
      - On a 10 us ramp the comparator's input pair, following TAP_RISE,
        kicked VREF, whose follower sinks about 2 nA, so VREF settled only

@@ -108,6 +108,30 @@ vguide14  guide14  0        dc 0.0529
 bpin14    guide14  pin14    i = exp(v(pinctl)) * (v(guide14) - v(pin14))
 lpin14    pin14    xdet.xref.x 1e15
 
+* The comparator's bias cell, whose VGS-over-rhigh loop the cold operating
+* points at the level do not find alone. Its pins stay released through the
+* level search, whose tt guides do not suit it at slow_cold, and follow the
+* other pins from the second sweep on at 1 mS. Its nodes carry a few nA,
+* so a 1 S pin would hold a guide a few pV off the free value with more
+* than the 1 pA that the pin check allows.
+vpinmode  pinmode  0        dc 0
+bpinctl2  pinctl2  0        v = v(pinmode) > 0.5 ? v(pinctl) - 7 : -40
+vguide15  guide15  0        dc 0.1370
+bpin15    guide15  pin15    i = exp(v(pinctl2)) * (v(guide15) - v(pin15))
+lpin15    pin15    xdet.xcmp.va 1e15
+
+vguide16  guide16  0        dc 0.2674
+bpin16    guide16  pin16    i = exp(v(pinctl2)) * (v(guide16) - v(pin16))
+lpin16    pin16    xdet.xcmp.ns 1e15
+
+vguide17  guide17  0        dc 1.0749
+bpin17    guide17  pin17    i = exp(v(pinctl2)) * (v(guide17) - v(pin17))
+lpin17    pin17    xdet.xcmp.pf 1e15
+
+vguide18  guide18  0        dc 0.1541
+bpin18    guide18  pin18    i = exp(v(pinctl2)) * (v(guide18) - v(pin18))
+lpin18    pin18    xdet.xcmp.nt 1e15
+
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
 * ----------------------------------------------------------------------------
@@ -126,7 +150,7 @@ lpin14    pin14    xdet.xref.x 1e15
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]
-set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x )
+set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt )
 
 * ----------------------------------------------------------------------------
 * Level search
@@ -196,6 +220,7 @@ end
 * point of the AC analysis. Pins that pass no current show that this
 * operating point is the free one.
 alter vhold dc = const.level
+alter vpinmode dc = 1
 dc vsweep 0 1 0.05
 let last = length(v(vstore)) - 1
 let k = 0

@@ -908,6 +908,17 @@ at 300 uA). At sf and fs at 0 C and at ss with bcs passives the pinned
 first point or its release does not converge from the tt guides, and these
 runs give no figure. Guides at slow_cold values mend fs at 0 C only.
 
+The comparator's bias cell of 2.22 brought the failure back in 8 of the 18
+runs: its VGS-over-rhigh loop was not found by the operating point of the
+AC analysis, which fell back on a transient one with VSTORE near 0.2 V.
+Its four nodes (VA, NS, PF, NT) now have pins of their own. They stay
+released through the level search, whose tt guides put the first point of
+slow_cold out of reach, and follow the other pins from the second sweep on,
+at 1 mS instead of 1 S, because a 1 S pin on a node that carries a few nA
+held it a few pV off its free value with 20 pA, over the 1 pA that the pin
+check allows. All 18 runs then give a figure, within 0.01 deg of the runs
+before the bias change (stab, schematic).
+
 3.23 Phase margin on 1 nF, continued
 ------------------------------------
 

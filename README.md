@@ -168,14 +168,31 @@ rerun.
 
 `make crossings` runs each block's shortest bench once at sf and fs at 0 C
 and 70 C, ss with bcs passives, ff with wcs passives, and ff at 70 C with
-VSTORE at 1.0 V. It ran once, on the load-switch work before the reference,
-clamp and comparator work was merged (schematic). Match, rectifier, detector
-thresholds, wake and the switch met their rows at every crossing (lowest
-match power 27.6 uW at ff with wcs, 2.40 GHz). The clamp's stability bench
-gave no figure in 18 of 36 runs (worst measured 60.4 deg), and the
-power-down current at 1.0 V missed 50 nA at fs 70 C (56.4 nA), ff 70 C with
-wcs (82.8 nA) and with bcs (100.9 nA). It has not been rerun on the merged
-design.
+VSTORE at 1.0 V, with its own configuration `signoff/runs/crossings.toml`
+(no mismatch). It was run on commit 3c43751 (extracted rectifier and bank,
+schematic detector, clamp and switch). The figures are given in the
+following table.
+
+| Row | Worst at the crossings | Where | Limit | Status |
+|---|---|---|---|---|
+| match_power_240 / 245 / 250 | 27.83 / 30.04 / 30.91 uW | ff, wcs | at least 27 | met |
+| bank_q | 86.4 | ff, wcs | at least 30 | met |
+| rect_current / rect_current_open | 14.97 / 6.40 uA | ss, bcs | at least 10.6 / 1 | met |
+| crossing_thr_rise | 1.0920 to 1.1078 V | ss, bcs (lowest) | 1.05 to 1.15 | met |
+| crossing_thr_hyst | 0.1582 V | fs, 0 C | at least 0.1 | met |
+| crossing_wake_t90, wake_t90_long | 4.43, 4.83 us | ff, wcs | at most 50 | met |
+| switch_ron, switch_pd | 1.648 kOhm, 0.195 nA | ss, bcs / ff, wcs | at most 3 / 5 | met |
+| crossing_iq_active (1.0 V) | 334.1 nA | ss, bcs | at most 500 | met |
+| crossing_iq_pd (1.0 V) | 40.98 nA, and 54.16 nA at ff 70 C with VSTORE 1.0 V | ff, wcs | at most 50 | missed at 1.0 V on ff 70 C bcs |
+| crossing_clamp_pm | 32.8 deg where measured; no figure in 18 of 36 runs | sf, 70 C, 1 nF, 300 uA | at least 45 | missed |
+
+The power-down current misses where iq_pd misses at fast_hot, and for the
+same reason (design notes 2.13 and 3.16). The stability bench starts its
+operating point from guide voltages taken at tt, which do not converge at
+sf 0 C, fs 0 C and ss with bcs passives, so those 18 runs give no figure;
+on 1 nF the measured margins miss 45 deg as they do at the three main
+corners (design note 3.22). Both stand in `signoff/pending` under
+`crossings`.
 
 ## 6. Run time
 

@@ -41,63 +41,58 @@ Static inputs are tied to VSTORE or VSS.
 
 ## 3. Results
 
-The table below gives every row as `signoff run signoff/rivwake.toml` printed
-it on this machine for the merged design of commit 3f7bd35, before the trim
-search and the clamp-offset bench moved to larger first time steps (commit
-7370441, which reads the same thresholds within 0.05 mV and the same clamp
-level within 1 uV). The CI run of the landed commit prints the definitive
-table, and `signoff/pending` names every row it may miss. Every figure of
-`signoff/rivwake.toml` is simulated from the schematic (transistors with
-estimated wire loads), although `vout_m10dbm` and `vstore_m14dbm` are rated
-on the extracted core. The drawn rectifier and bank are signed off in their
-own configurations under `signoff/drawn/` (`make drawn`, extracted view),
-outside CI, because the switch-over waits for the match to be re-centred
-(design note 5.7). "Worst" is the figure closest to the limit.
+The table below gives every row as `signoff run signoff/rivwake.toml`
+printed it in the `.ci/run` of commit 3c43751 on this machine, except
+`clamp_pm`, whose figures come from `signoff sim signoff/rivwake.toml stab`
+at the three corners after the stability bench's fix of design note 3.23
+(commit 452852d). The rectifier and the match bank are simulated
+from their extracted layouts (Magic, capacitances), everything else from
+the schematics with estimated wire loads. The CI run of the landed commit
+prints the definitive table, and `signoff/pending` names every row it may
+miss. "Worst" is the figure closest to the limit.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
-| `vout_m10dbm` | at least 1.0 | 1.1756 | V | slow_cold, 2.40 GHz, -10 dBm, Q 10 | schematic | met |
-| `vstore_m14dbm` | at least 0.7 | 0.9765 | V | fast_hot, 2.40 GHz, -14 dBm | schematic | met |
-| `vstore_max_m5dbm` | at most 1.3 | 1.2403 | V | tt, Q 0, PD high | schematic | met |
-| `thr_rise` | 1.05 to 1.15 | 1.1152 | V | fast_hot sample 8 | schematic | met |
-| `thr_hyst` | at least 0.1 | 0.1572 | V | slow_cold sample 4 | schematic | met |
-| `iq_active` | at most 500 | 331.5 | nA | tt, 1.0 V | schematic | met |
+| `vout_m10dbm` | at least 1.0 | 1.1652 | V | slow_cold, 2.40 GHz, -10 dBm, Q 10 | extracted core | met |
+| `vstore_m14dbm` | at least 0.7 | 0.9686 | V | slow_cold, 2.40 GHz, -14 dBm | extracted core | met |
+| `vstore_max_m5dbm` | at most 1.3 | 1.2409 | V | tt, Q 0, PD high | extracted core | met |
+| `thr_rise` | 1.05 to 1.15 | 1.0847 | V | slow_cold sample 20 | schematic | met |
+| `thr_hyst` | at least 0.1 | 0.1571 | V | slow_cold sample 3 | schematic | met |
+| `iq_active` | at most 500 | 209.7 | nA | tt, 1.0 V | schematic | met |
 | `iq_pd` | at most 50 | 58.7 | nA | fast_hot, 1.15 V | schematic | missed, open |
-| `vstore_peak` | at most 1.3 | 1.2956 | V | slow_cold, 1 nF | schematic | met |
-| `wake_t90` | at most 50 | 4.21 | us | slow_cold | schematic | met |
-| `vstore_m18dbm` | at least 0.7 | - | V | - | schematic | no figure, level below 0.5 V (stretch) |
+| `vstore_peak` | at most 1.3 | 1.2970 | V | slow_cold, 1 nF | schematic | met |
+| `wake_t90` | at most 50 | 4.255 | us | slow_cold | schematic | met |
+| `vstore_m18dbm` | at least 0.7 | - | V | - | extracted core | no figure, level below 0.5 V (stretch) |
 | `coldstart_model` | at most 2 | - | ms | - | model | not built (stretch) |
-| `main_typical` | at least 1.0 | 1.1933 | V | tt | schematic | met |
-| `main_corners` | at least 1.0 | 1.1772 | V | slow_cold | schematic | met |
-| `clamp_pm` | at least 45 | 30.0 | deg | tt, 1 nF, 300 uA; 8 of 18 runs no figure | schematic | missed, open |
-| `ref_startup` | at most 1.0 | 0.9925 | V | fast_hot, 10 us ramp | schematic | met |
+| `main_typical` | at least 1.0 | 1.1928 | V | tt | extracted core | met |
+| `main_corners` | at least 1.0 | 1.1763 | V | slow_cold | extracted core | met |
+| `clamp_pm` | at least 45 | 30.0 | deg | tt, 1 nF, 300 uA; 6 of 18 runs below 45 deg, every 1 uF run 78 deg or more | schematic | missed, open |
+| `ref_startup` | at most 1.0 | 0.9982 | V | fast_hot, 10 us ramp | schematic | met |
 | `model_agreement` | at most 5 | - | % | - | model | not built, open |
 | `logic_bench, logic_reset, flow_*` | 0 or at least 0 | - |  | - | logic | not built, open |
-| `match_power_240/245/250` | at least 27 | 27.84 | uW | slow_cold, 2.40 GHz | schematic | met |
-| `match_budget_245/250` | at least 33 / 31 | 29.69 | uW | slow_cold | schematic | missed (stretch) |
-| `bank_q` | at least 30 | 121.8 |  | slow_cold | schematic | met |
-| `rect_current` | at least 10.6 | 16.92 | uA | slow_cold | schematic | met |
-| `rect_current_open` | at least 1 | 7.98 | uA | fast_hot | schematic | met |
+| `match_power_240/245/250` | at least 27 | 28.13 | uW | slow_cold, 2.40 GHz | extracted bank | met |
+| `match_budget_245/250` | at least 33 / 31 | 30.30 | uW | slow_cold, 2.45 GHz | extracted bank | missed at tt and slow_cold (stretch) |
+| `bank_q` | at least 30 | 83.2 |  | slow_cold | extracted | met |
+| `rect_current` | at least 10.6 | 15.64 | uA | slow_cold | extracted core | met |
+| `rect_current_open` | at least 1 | 11.88 | uA | slow_cold | extracted core | met |
 | `thr_step` | at most 25 | 21.7 | mV | tt | schematic | met |
 | `trim_ratio` | at most 0.5 | 0.008 | % | tt | schematic | met |
-| `pgood_first_rise` | at least 1.05 | 1.0659 | V | slow_cold, 10 ms ramp | schematic | met |
+| `pgood_first_rise` | at least 1.05 | 1.0642 | V | slow_cold, 10 ms ramp | schematic | met |
 | `vout_before_rise` | at most 0.1 | 0.00008 | V | fast_hot, 10 us ramp | schematic | met |
-| `pd_fall_hold` | at most 0.1 | 0.0027 | V | fast_hot, PD high 10 us | schematic | met |
-| `pgood_fast_fall` | at least 0.90 | 0.9023 | V | slow_cold | schematic | met |
-| `pgood_fast_rise` | at most 1.15 | 1.1349 | V | fast_hot | schematic | met |
-| `coldstart_pgood, coldstart_peak` | 1.05 / 1.3 | 1.066 / 1.199 | V | slow_cold; tt and fast_hot stop in ngspice | schematic | open |
-| `clamp_offset` | at most 1.3 | 1.2795 | V | tt, 20 samples (clamp work, before the merge) | schematic | see below |
-| `clamp_ripple` | at most 10 | 0.151 | mV | slow_cold, 1 uA; 5 of 12 runs stop | schematic | open |
-| `wake_t90_long` | at most 50 | 4.22 | us | slow_cold, PD high 10 ms | schematic | met |
+| `pd_fall_hold` | at most 0.1 | 0.0026 | V | fast_hot, PD high 10 us | schematic | met |
+| `pgood_fast_fall` | at least 0.90 | 0.9062 | V | slow_cold | schematic | met |
+| `pgood_fast_rise` | at most 1.15 | 1.1378 | V | fast_hot | schematic | met |
+| `coldstart_pgood` | at least 1.05 | 1.0636 | V | slow_cold | schematic | met |
+| `coldstart_peak` | at most 1.3 | 1.2404 | V | fast_hot | schematic | met |
+| `clamp_offset` | at most 1.3 | 1.2722 | V | fast_hot sample 16 | schematic | met |
+| `clamp_ripple` | at most 10 | 0.144 | mV | slow_cold, 1 uA | schematic | met |
+| `wake_t90_long` | at most 50 | 4.27 | us | slow_cold, PD high 10 ms | schematic | met |
 | `switch_ron` | at most 3 | 1.648 | kOhm | slow_cold, 1.0 V | schematic | met |
 | `switch_pd` | at most 5 | 0.195 | nA | fast_hot, 1.15 V | schematic | met |
-| `rect_current (drawn)` | at least 10.6 | 12.22 | uA | slow_cold | extracted | met in make drawn, outside CI |
-| `bank_q (drawn)` | at least 30 | 123.7 |  | slow_cold | extracted | met in make drawn, outside CI |
 
-`clamp_offset` printed no figure in that run for one of its 60 samples
-(fast_hot sample 1 stopped at every time step). With the 0.5 us first step
-that sample reads 1.2364 V, and the worst of the 60 samples on the clamp work
-before the merge was 1.2795 V at tt.
+`signoff/core.toml` passes on both drawn cells in the same run: DRC with the
+kit's deck, LVS, extraction, `bank_q` on Magic's own bank netlist and the
+planted layout fault `rect_crossed_drain`, which LVS catches.
 
 ## 4. Tools and commands
 
@@ -144,24 +139,28 @@ end with the carrier, the core without it) whose currents add. Each bracket
 holds both starts 0.1 V either side of a centre taken from the bench's own
 trim search, a point at the row's limit, outward steps of 0.1 V where the
 currents share a sign, and narrowing points until the pair is at most 20 mV
-wide; the figure is the end on the row's failing side. The long runs start
-the whole chain on a free store and run 10 us of carrier. All figures below
-are schematic, at tt, on the design before the reference, clamp and
-comparator work was merged (commit f8bbcd4 to 23e6391 with the first-cut
-detector and clamp).
+wide; the figure is the end on the row's failing side. The free runs start
+the whole chain on a free store with every node at its operating point. Both
+were run at tt on commit 3e108c0 (extracted rectifier and bank, merged
+clamp, the comparator before the bias change of design note 2.22, which
+lowers the core's draw at tt by about 0.13 uA). The brackets are those of
+the `.ci/run` of commit 097b775, whose RF benches and circuits are the same.
 
-| Target | Long run | Held bracket of the same case | Difference |
+| Target | Free run | Held bracket of the same case | Difference |
 |---|---|---|---|
-| `rf-step` (-5 dBm, 1 nF, 100 kOhm, Q 10) | VSTORE 1.2122 V at 10 us, peak 1.2124 V | `rf_clamp` PD low, Q 10: level between 1.2074 and 1.2254 V, figure 1.2254 V | 13 mV, inside the pair |
-| `long-rf-vout` (2.40 GHz, 100 pF, from the clamp's onset) | VSTORE 1.2379 V, VOUT 1.2282 V over 8 to 10 us, not settled (MCL drew under 0.1 uA) | `rf_vout`: level between 1.1980 and 1.2160 V, VOUT 1.1882 V | 40 mV |
+| `make long-rf-vout VSTART=1.2088` (2.40 GHz, 100 pF, 10 us from the pair's middle) | VSTORE 1.2083 V at 10 us, 1.2082 V over the last 2 us, VOUT 1.1985 V | `rf_vout`: level between 1.1998 and 1.2178 V, figure VOUT 1.1900 V at 1.1998 V | 8.4 mV above the failing end, inside the pair |
+| `make rf-step` (-5 dBm, 1 nF, 100 kOhm, Q 10, 10 us from 1.0725 V) | peak 1.1533 V, 1.1195 V at 10 us, MCL sinking 59 to 69 uA over the last 1 us | `rf_clamp` PD low, Q 10: level between 1.2168 and 1.2348 V, figure 1.2348 V | not settled |
 
-The step run agrees within 20 mV. The long `rf_vout` run does not: its level
-sits on the clamp's knee, where the held core at 1.2346 V sinks 92 uA, yet in
-the free run the first-cut clamp's nA amplifier had not moved the MCL gate
-after 10 us, so the store was still rising through the knee. The bracket's
-figure lies on the failing side of the free run. A free run long enough for
-the clamp's loop (tens of us of carrier, over 100 CPU-minutes) was not made,
-and neither long run was repeated on the merged clamp. `long-main` was not
+The long `rf_vout` run stays within 0.6 mV of its start over 10 us, so the
+net current there is a few nA, and the free level lies inside the held pair,
+8.4 mV above the printed end. The step run does not reach the clamp's level
+in 10 us: the clamp's edge booster, sensed through a capacitor from VSTORE,
+turns MCL on while the store rises at about 70 mV/us and keeps it sinking
+about 60 uA after the rise has stopped, so VSTORE falls back to 1.12 V, well
+below the clamp's level. The booster holds any rise above about 2 mV/us
+back below the clamp's level (design note 3.14), and a run long enough to
+see the store settle at it was not finished. This comparison is therefore
+open, and stands in `signoff/pending` under `long_runs`. `long-main` was not
 rerun.
 
 ### 5.2 Crossings
@@ -197,35 +196,33 @@ corners (design note 3.22). Both stand in `signoff/pending` under
 ## 6. Run time
 
 ngspice integrates the front end at 2.45 GHz with a maximum step of 1/50 of
-the carrier period, one thread a run: 1 us of carrier takes about 16
-CPU-seconds, and the core alone about 1 second without a carrier. The whole
-chain runs at about 0.36 us of carrier per CPU-minute and is kept for main's
-1.5 us rise phase and the long runs.
+the carrier period, one thread a run. A held point's front end runs 0.6 us
+for a row with a minimum and 1 us for `rf_clamp` (design note 1.11), about
+11 and 17 CPU-seconds, and the core alone about 1 second without a carrier.
+The extracted netlists are written without the dummies whose pins share one
+net and with equal fingers folded into `m` (design note 5.10), which keeps
+them as fast as the schematics. Main's whole-chain rise phase runs 2 us at
+25 points a carrier cycle (design note 1.12), and the clamp benches start
+from a settled store or integrate with backward Euler where the comparator
+decides (design notes 3.21 and 3.24).
 
-The full `signoff run` of commit 3f7bd35 took 225 CPU-minutes (44 minutes of
-wall time at `-j 6` beside other work). The time of each bench in that run,
-summed over its runs from the file times of its run folders, is given in
-the following table.
+The `.ci/run` of commit 3c43751 took 127.9 CPU-minutes (1397 s of wall time
+on 8 cores, while `make crossings` and a long run shared the machine), against
+the architecture's budget of 150. Its benches' shares, summed from the file
+times of their run folders, are given in the following table. These wall
+times overstate CPU time on a loaded machine, and the table is meant for
+the proportions.
 
-| Bench    | Runs | Sum (min) | Main cost                                             |
-|----------|------|-----------|-------------------------------------------------------|
-| clampoff | 60   | 45        | trim search and a 1.2 ms run at 0.1 us a sample       |
-| rf_low   | 12   | 34        | held points; the -18 dBm runs step down to 0.5 V      |
-| thr      | 60   | 33        | trim search and threshold ramps at 2 us steps         |
-| rf_clamp | 12   | 31        | held points                                           |
-| main     | 3    | 30        | whole-chain rise phase, then held points              |
-| surge    | 6    | 20        | 2.5 ms at 20 ns; coarser steps stop in ngspice        |
-| rf_vout  | 6    | 18        | held points                                           |
-| stab     | 18   | 14        |                                                       |
-| ripple   | 12   | 12        |                                                       |
-| others   | 43   | 10        |                                                       |
-
-Commit 7370441 moved the trim ramps to a 5 us first step and the clamp
-offset run to a 0.5 us first step (each repeated at smaller steps if ngspice
-stops), which took a threshold run from 6.3 to 3.4 CPU-seconds and a
-clamp-offset run from 15 to 4, and runs the core decks without a trial
-operating point. `.ci/run` prints the CPU time of the landed commit; the
-architecture's budget is 150 CPU-minutes.
+| Bench    | Runs | Sum of run times (min) | Main cost |
+|----------|------|------------------------|-----------|
+| rf_clamp | 12   | 36.2                   | five to six held points of 1 us |
+| rf_low   | 12   | 26.3                   | held points; the -18 dBm runs step down to 0.5 V |
+| main     | 3    | 24.8                   | whole-chain rise phase, then held points |
+| thr      | 60   | 23.5                   | trim search and threshold ramps |
+| rf_vout  | 6    | 17.6                   | held points |
+| clampoff | 60   | 16.5                   | trim search and a 1.2 ms run |
+| ripple   | 12   | 5.7                    | 1.2 ms at a 50 ns step |
+| others   | 66   | 13.0                   | |
 
 ## 7. Open items
 

@@ -75,7 +75,7 @@ signoff: build
 # ----------------------------------------------------------------------------
 
 # VSTART=V starts the store at V (the held bracket's level) instead of the
-# clamp's onset
+# clamp's onset, or for rf-step instead of the bracket's centre
 long-rf-vout: build
 	signoff sim $(LONG) long_rf_vout --corner tt --at freq=2.4e9 \
 	    $(if $(VSTART),--at vstart=$(VSTART))
@@ -84,7 +84,7 @@ long-main: build
 	signoff sim $(LONG) long_main --corner tt
 
 rf-step: build
-	signoff sim $(LONG) rf_step --corner tt
+	signoff sim $(LONG) rf_step --corner tt $(if $(VSTART),--at vstart=$(VSTART))
 
 # Each block's shortest bench at the crossed corners, then the supply and
 # power-down rows at ff, 70 C and VSTORE = 1.0 V. Both runs go ahead when

@@ -64,9 +64,10 @@ proc long_bench {bench} {
         }
         rf_step {
             # step_time and points lengthen the run and coarsen its carrier
-            # step, for a store that the clamp's edge booster holds back
+            # step, for a store that the clamp's edge booster holds back;
+            # vstart starts the store at a given level instead of the centre
             set run [dict merge $base [dict create title "step to -5 dBm" \
-                pin_dbm -5 cstore 1n vstart [format %.4f $centre] \
+                pin_dbm -5 cstore 1n vstart [format %.4f [parameter vstart $centre]] \
                 tstop [parameter step_time 10e-6] average 1e-6 \
                 points [parameter points 50]]]
             set figures [ladder_run chain $header $bench $run]

@@ -981,6 +981,22 @@ Euler as the cold-start and ripple benches do (3.21): all 20 samples at
 fast_hot then reach their end at the 0.5 us first step, with the same
 levels within 0.01 mV, in half the time.
 
+3.25 Edge booster holds the store back after a fast rise
+-------------------------------------------------------
+
+The whole chain stepped to -5 dBm on 1 nF from 1.0725 V at tt (rf-step,
+100 kOhm on VOUT, extracted core) rose at about 70 mV/us to 1.1533 V and
+then fell back to 1.1195 V at 10 us, with MCL still sinking 59 to 69 uA
+over the last microsecond, well below the clamp's level of about 1.22 V.
+The edge booster senses VSTORE through a capacitor and lifts MCL's gate on
+the fast rise, and the gate then releases only at the booster's slow rate,
+so the clamp keeps sinking most of the rectifier's current after the rise
+has stopped. Started at the clamp's level with its operating point, the
+same run settles at 1.2230 V with MCL at 56 uA (README section 5.1). No
+row is missed, since the store stays above PGOOD's fall and below 1.3 V,
+but the store wastes current until the booster lets go. The booster has
+not been changed.
+
 4. Load switch and wake
 =======================
 

@@ -42,14 +42,12 @@ Static inputs are tied to VSTORE or VSS.
 ## 3. Results
 
 The table below gives every row as `signoff run signoff/rivwake.toml`
-printed it in the `.ci/run` of commit 3c43751 on this machine, except
-`clamp_pm`, whose figures come from `signoff sim signoff/rivwake.toml stab`
-at the three corners after the stability bench's fix of design note 3.23
-(commit 452852d). The rectifier and the match bank are simulated
-from their extracted layouts (Magic, capacitances), everything else from
-the schematics with estimated wire loads. The CI run of the landed commit
-prints the definitive table, and `signoff/pending` names every row it may
-miss. "Worst" is the figure closest to the limit.
+printed it in the `.ci/run` of commit 9728d5c on this machine. The rectifier
+and the match bank are simulated from their extracted layouts (Magic,
+capacitances), everything else from the schematics with estimated wire
+loads. The CI run of the landed commit prints the definitive table, and
+`signoff/pending` names every row it may miss. "Worst" is the figure
+closest to the limit.
 
 | Row | Limit | Worst | Unit | Where | View | Status |
 |---|---|---|---|---|---|---|
@@ -141,27 +139,27 @@ trim search, a point at the row's limit, outward steps of 0.1 V where the
 currents share a sign, and narrowing points until the pair is at most 20 mV
 wide; the figure is the end on the row's failing side. The free runs start
 the whole chain on a free store with every node at its operating point. Both
-were run at tt on commit 3e108c0 (extracted rectifier and bank, merged
-clamp, the comparator before the bias change of design note 2.22, which
-lowers the core's draw at tt by about 0.13 uA). The brackets are those of
-the `.ci/run` of commit 097b775, whose RF benches and circuits are the same.
+were run at tt on the extracted rectifier and bank with the merged clamp.
+The brackets are those of the `.ci/run` of commit 097b775, whose RF benches
+are the same and whose comparator draws about 0.13 uA more at tt.
 
 | Target | Free run | Held bracket of the same case | Difference |
 |---|---|---|---|
 | `make long-rf-vout VSTART=1.2088` (2.40 GHz, 100 pF, 10 us from the pair's middle) | VSTORE 1.2083 V at 10 us, 1.2082 V over the last 2 us, VOUT 1.1985 V | `rf_vout`: level between 1.1998 and 1.2178 V, figure VOUT 1.1900 V at 1.1998 V | 8.4 mV above the failing end, inside the pair |
-| `make rf-step` (-5 dBm, 1 nF, 100 kOhm, Q 10, 10 us from 1.0725 V) | peak 1.1533 V, 1.1195 V at 10 us, MCL sinking 59 to 69 uA over the last 1 us | `rf_clamp` PD low, Q 10: level between 1.2168 and 1.2348 V, figure 1.2348 V | not settled |
+| `make rf-step VSTART=1.2258` (-5 dBm, 1 nF, 100 kOhm, Q 10, 10 us from the pair's middle) | VSTORE 1.2230 V at 10 us, 1.2226 V over the last 1 us, MCL steady at 56 uA | `rf_clamp` PD low, Q 10: level between 1.2168 and 1.2348 V, figure 1.2348 V | 11.8 mV below the failing end, inside the pair |
+| `make rf-step` (as above, 10 us from the centre, 1.0725 V) | peak 1.1533 V, 1.1195 V at 10 us, MCL sinking 59 to 69 uA over the last 1 us | the same | not settled |
 
-The long `rf_vout` run stays within 0.6 mV of its start over 10 us, so the
-net current there is a few nA, and the free level lies inside the held pair,
-8.4 mV above the printed end. The step run does not reach the clamp's level
-in 10 us: the clamp's edge booster, sensed through a capacitor from VSTORE,
-turns MCL on while the store rises at about 70 mV/us and keeps it sinking
-about 60 uA after the rise has stopped, so VSTORE falls back to 1.12 V, well
-below the clamp's level. The booster holds any rise above about 2 mV/us
-back below the clamp's level (design note 3.14), and a run long enough to
-see the store settle at it was not finished. This comparison is therefore
-open, and stands in `signoff/pending` under `long_runs`. `long-main` was not
-rerun.
+Both free runs started at the middle of their held pair settle inside it,
+within 20 mV of the printed end and on its passing side, so the printed
+figure lies on the failing side of the free level. The `rf_vout` run used
+commit 3e108c0 and the last `rf-step` run commit 6748551, which has the
+comparator's new bias; both were built from their commit. The step run from
+the centre does not reach the clamp's level in 10 us: the clamp's edge
+booster, sensed through a capacitor from VSTORE, turns MCL on while the
+store rises at about 70 mV/us and keeps it sinking about 60 uA after the
+rise has stopped, so VSTORE falls back to 1.12 V, below the clamp's level
+(design note 3.25). A 40 us run at 25 points a carrier cycle was stopped
+at 15 us for lack of time. `long-main` was not rerun.
 
 ### 5.2 Crossings
 
@@ -206,23 +204,23 @@ them as fast as the schematics. Main's whole-chain rise phase runs 2 us at
 from a settled store or integrate with backward Euler where the comparator
 decides (design notes 3.21 and 3.24).
 
-The `.ci/run` of commit 3c43751 took 127.9 CPU-minutes (1397 s of wall time
-on 8 cores, while `make crossings` and a long run shared the machine), against
-the architecture's budget of 150. Its benches' shares, summed from the file
+The `.ci/run` of commit 9728d5c took 124.5 CPU-minutes (1209 s of wall time
+on 8 cores, while one long run shared the machine), against the
+architecture's budget of 150. Its benches' shares, summed from the file
 times of their run folders, are given in the following table. These wall
 times overstate CPU time on a loaded machine, and the table is meant for
 the proportions.
 
 | Bench    | Runs | Sum of run times (min) | Main cost |
 |----------|------|------------------------|-----------|
-| rf_clamp | 12   | 36.2                   | five to six held points of 1 us |
-| rf_low   | 12   | 26.3                   | held points; the -18 dBm runs step down to 0.5 V |
-| main     | 3    | 24.8                   | whole-chain rise phase, then held points |
-| thr      | 60   | 23.5                   | trim search and threshold ramps |
-| rf_vout  | 6    | 17.6                   | held points |
-| clampoff | 60   | 16.5                   | trim search and a 1.2 ms run |
-| ripple   | 12   | 5.7                    | 1.2 ms at a 50 ns step |
-| others   | 66   | 13.0                   | |
+| rf_clamp | 12   | 30.9                   | five to six held points of 1 us |
+| main     | 3    | 23.8                   | whole-chain rise phase, then held points |
+| rf_low   | 12   | 21.7                   | held points; the -18 dBm runs step down to 0.5 V |
+| thr      | 60   | 19.8                   | trim search and threshold ramps |
+| clampoff | 60   | 16.0                   | trim search and a 1.2 ms run |
+| rf_vout  | 6    | 11.3                   | held points |
+| ripple   | 12   | 5.8                    | 1.2 ms at a 50 ns step |
+| others   | 66   | 10.3                   | |
 
 ## 7. Open items
 

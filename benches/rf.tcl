@@ -239,7 +239,11 @@ proc chain_deck {header run} {
     lappend lines ".ic v(vstore)=$vstart [join [core_start chain $run]]\
         [join [rf_start chain $vstart]]"
 
-    set step   [carrier_step $freq [expr {[info exists points] ? $points : 50}]]
+    if {[info exists points]} {
+        set step [carrier_step $freq $points]
+    } else {
+        set step [carrier_step $freq]
+    }
     set window [expr {[info exists average] ? $tstop - $average : $tstop / 2}]
     # A long run's last time point can fall a rounding error short of tstop
     set end [expr {[info exists average] ? $tstop - $step : $tstop}]

@@ -53,11 +53,12 @@ meas tran pgood_before find v(pgood) at=9u
 meas tran peak max v(vstore) from=10u to=1.51m
 meas tran vstore_end find v(vstore) at=1.51m
 
-* no figure unless the store sat at 1.15 V with the reference settled
+* no figure unless the store sat at 1.15 V with the reference settled and
+* PGOOD high
 if abs(vstore_before - 1.15) < 0.02 & bgood_before > 0.9 & pgood_before > 0.9
   echo "vstore_peak_v = $&peak"
 else
-  echo "surge: store at $&vstore_before V, BGOOD at $&bgood_before V before the step"
+  echo "surge: store at $&vstore_before V, BGOOD at $&bgood_before V, PGOOD at $&pgood_before V before the step"
 end
 echo "surge: VSTORE $&vstore_end V at the end"
 .endc

@@ -10,28 +10,39 @@ rivwake match-trim search logic
 =========
 
 The match code of the shunt bank is chosen at 27 C for each process corner
-and tied on the MATCH[2:0] pins. The search logic (``rtl/match_search.sv``)
-refines it in the field. After PGOOD first rises with AUTO high, it tries
-every bank code in turn and keeps the one under which the store recovers
-fastest from a fixed bleed. The logic sits in the PMIC's always-on domain,
-is clocked by CLK from the PMIC's always-on oscillator (1 MHz nominal) and
-is reset while bias-good (BGOOD) is low, so it has a power-on reset of its
-own.
+and tied on the MATCH_PIN[2:0] inputs. The search logic
+(``rtl/match_search.sv``) refines it in the field. Once PGOOD and AUTO are
+both high, it tries every bank code and keeps the one under which the store
+recovers fastest from a bleed. The logic sits in the PMIC's always-on domain
+at the VSTORE level, is clocked by CLK from the PMIC's always-on oscillator
+(1 MHz nominal, 0.5 to 2 MHz) and is reset while bias-good (BGOOD) is low.
 
 Each trial measures the rectifier's excess current at the clamp level. While
 the clamp holds the store, MCL sinks the excess of the rectifier's current
-over the load, ``Iex = Irect(code) - Iload``. The bleed input of the clamp
-switches a fixed sink of about 50 uA at 1.2 V onto VSTORE. Once the clamping
-flag has fallen, the bleed stays on for ``EXTRA`` more cycles and is then
-released, so a fixed charge ``Q = Ibleed * EXTRA / fclk`` is taken beyond
-the clamp's onset. The flag rises again when the store has recovered that
-charge, so the count from the flag's fall to its rise is
+over the load, ``Iex = Irect(code) - Iload``. The clamp's BLEED input
+switches a sink of about 20 uA onto VSTORE, and its CLAMPING flag is high
+while MCL sinks more than ``Iflag`` (about 1 uA). A trial switches to the
+code under test and asserts BLEED in the same cycle. The bleed first takes
+away the clamp's own excess until CLAMPING falls, which takes longer on a
+large store. Once the synchronised flag is seen low, BLEED stays asserted
+for EXTRA (4) more cycles and is then released, so the charge bled past the
+clamp's onset is about ``Ibleed * (EXTRA + 2.5) / fclk``, the 2.5 cycles
+being the synchroniser's latency and the flag's phase. Cycles are counted
+from the release until the synchronised flag rises again:
 
-    ``count = Q * fclk / Iex = Ibleed * EXTRA / Iex``
+    ``count = (Ibleed - Iex) * (EXTRA + 2.5) / Iex + 2``
 
-whatever the store capacitance. The code with the lowest count has the most
-excess current. With EXTRA = 2, Ibleed = 50 uA and Iex = 10 uA the count is
-10.
+which does not depend on the store capacitance. The lowest count marks the
+most excess current. With Ibleed = 20 uA and Iex = 13 uA the count is 4 per
+trial, so each code runs TRIALS (4) trials and their counts are summed. The
+flag's phase against CLK differs from trial to trial, which averages the
+quantisation. Codes whose excess differs by 25 % or more are ordered
+correctly. Closer codes can tie, and a tie keeps the incumbent.
+
+The search works while the excess lies between about 3 uA and the bleed
+current. Above the bleed CLAMPING does not fall, below it the count
+saturates, and in both cases the search keeps MATCH_PIN unless a code
+does better.
 
 2. Pins
 =======
@@ -43,64 +54,78 @@ Pin             Direction  Function
 ==============  =========  ================================================
 CLK             in         always-on clock, 1 MHz nominal
 BGOOD           in         bias-good of the macro, low resets the logic
-AUTO            in         enables the search, static in normal use
+AUTO            in         enables the search, asynchronous
 PGOOD           in         PGOOD of the macro, asynchronous
 CLAMPING        in         clamping flag of the clamp, asynchronous
 MATCH_PIN[2:0]  in         production code of the bank, static
 MATCH[2:0]      out        code driven onto the bank
 BLEED           out        bleed request to the clamp
-DONE            out        high once the search has ended
+DONE            out        high once a search has ended
 ==============  =========  ================================================
 
-PGOOD and CLAMPING pass two flip-flops each before they are used. MATCH
-equals MATCH_PIN while AUTO is low and while no search has run.
+AUTO, PGOOD and CLAMPING pass two flip-flops each, reset to low. BGOOD
+resets every register at once and is released through two flip-flops, so
+BLEED is low and MATCH equals MATCH_PIN during reset without a clock.
 
 3. Sequence
 ===========
 
-The search runs once after each release of reset, at the first rise of PGOOD
-with AUTO high:
+A search starts whenever PGOOD and AUTO are both high and no search has
+ended since reset. It does not need an edge of PGOOD.
 
-1. The best code starts as MATCH_PIN and the best count as the timeout
-   ``LIMIT`` (63).
-2. Codes 0 to 7 are tried in turn. For each code:
+1. The best code is MATCH_PIN and the best sum is the saturated sum. The
+   logic waits under MATCH_PIN for CLAMPING, with no time-out.
+2. The codes are tried in the order MATCH_PIN, then MATCH_PIN + 1, + 2 and so
+   on, wrapping from 7 to 0, so every code is tried once. A trial starts only
+   while CLAMPING is high under the best code.
+3. For each trial of a code:
 
-   a. MATCH is set to the code. The logic waits up to ``SETTLE_MAX`` (255)
-      cycles for CLAMPING. Where it does not come, the code counts as not
-      recovered.
-   b. BLEED is asserted until CLAMPING falls, for at most ``BLEED_MAX``
-      (1023) cycles, then held for EXTRA cycles and released.
-   c. Cycles are counted from the flag's fall until it rises again,
-      saturating at LIMIT. A count at LIMIT means the code did not recover.
-      The count also stops as soon as it reaches the best count so far,
-      because the code can no longer win, and MATCH returns to the best code.
-   d. A count below the best count makes the code the new best.
+   a. MATCH is set to the code and BLEED is asserted.
+   b. Where CLAMPING does not fall within BLEED_MAX (4095) cycles, the code
+      holds the clamp against the bleed. It gets a sum of zero and its
+      remaining trials are skipped.
+   c. Otherwise BLEED stays asserted for EXTRA cycles after the fall is seen
+      and is then released. Cycles are counted from the release until
+      CLAMPING rises, and added to the code's sum.
+   d. A trial whose count reaches LIMIT (63) did not recover. The code's sum
+      saturates and its trials end.
+   e. As soon as the code's sum reaches the best sum, the code can no longer
+      win. Its trials end and MATCH returns to the best code.
+   f. Between trials, MATCH returns to the best code while the logic waits
+      for CLAMPING.
 
-3. MATCH is set to the best code and DONE rises. The code is held until
-   reset or until AUTO falls.
+4. A code whose sum is lower than the best sum by more than one count plus
+   an eighth of the best sum becomes the best code.
+5. After the last code MATCH is set to the best code and DONE rises. The
+   code is held until reset or until AUTO falls.
 
 4. Special cases
 ================
 
-- Where CLAMPING does not fall within BLEED_MAX, the excess exceeds the
-  bleed and every code is good enough. The search ends with the best code
-  found so far.
-- Where CLAMPING never comes (input power too low for the clamp to engage),
-  every code times out in step 2a and the search ends on MATCH_PIN.
-- AUTO falling at any time releases BLEED, returns MATCH to MATCH_PIN and
-  clears the search. AUTO rising again while PGOOD is high starts a new
-  search.
-- PGOOD falling during a search (PD asserted, or a store that ran down)
-  releases BLEED, restores the best code so far, and leaves the search to
-  start again at the next PGOOD rise.
-- BGOOD falling resets every register. MATCH then equals MATCH_PIN.
+- A code whose current is below the load never recovers. Its first trial
+  ends at LIMIT or at the best sum, and MATCH returns to the best code.
+- PGOOD falling during a search releases BLEED, marks the code under trial
+  as saturated and returns MATCH to the best code. The search resumes with
+  the next code at step 1 once PGOOD is high again. After three such falls
+  the search ends on the best code so far.
+- Where CLAMPING never comes (input power too low for the clamp), the logic
+  waits at step 1 under MATCH_PIN and never bleeds.
+- AUTO falling releases BLEED, returns MATCH to MATCH_PIN and clears the
+  search, DONE included. A search starts again when AUTO and PGOOD are both
+  high.
+- BGOOD falling resets every register.
 
 5. Sizing
 =========
 
-On 1 nF a trial takes the store down by the bleed's charge beyond the onset,
-100 pC or 100 mV, plus the load's deficit while a poor code is tried. The
-early stop in step 2c bounds that time by the best count so far. On 1 uF the
-same charge moves the store by 0.1 mV, and the bleed before the flag falls
-takes up to a few hundred cycles because the clamp first gives up its own
-excess.
+On 1 nF a trial takes the store below the clamp's onset by
+``(Ibleed - Iex) * (EXTRA + 2.5) / fclk / C``, at most 130 mV at 1 MHz, plus
+the load's deficit while a poor code is tried. The early end in step 3e
+bounds that time by the best sum, and MATCH_PIN is tried first so that the
+best sum is set by a good code. A poor code at the rated 100 kOhm load
+(deficit about 10 uA) over a best sum of 16 cycles costs another 160 mV, so
+the store stays above PGOOD's fall of 0.95 V from a clamp level near 1.2 V.
+BLEED is released within three cycles of PGOOD's fall. On 1 uF the same
+charge moves the store by 0.1 mV, and the bleed before the flag falls takes
+a few hundred cycles. The counters are sized as follows: BLEED_MAX 12 bits,
+the trial count 6 bits, the sum 8 bits.

@@ -19,7 +19,7 @@ LONG        := signoff/runs/long.toml
 CROSSINGS   := signoff/runs/crossings.toml
 CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
-.PHONY: all build netlists coil layout pex main test unit signoff clean \
+.PHONY: all build netlists coil model layout pex main test unit signoff clean \
         long-rf-vout long-main rf-step crossings pictures
 
 # ----------------------------------------------------------------------------
@@ -28,7 +28,7 @@ CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
 all: build main
 
-build: netlists coil layout pex
+build: netlists coil model layout pex
 
 main: build
 	signoff sim $(CONFIG) main --corner tt
@@ -53,6 +53,19 @@ coil: $(COIL_MODEL)
 $(COIL_MODEL): coil/coil.tcl coil/rivwake_coil.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) coil/rivwake_coil.tcl $@
+
+# ----------------------------------------------------------------------------
+# Envelope model
+# ----------------------------------------------------------------------------
+
+OPENVAF     ?= openvaf
+MODEL       := build/model/rivwake.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/rivwake.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 # ----------------------------------------------------------------------------
 # Tests

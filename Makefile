@@ -19,7 +19,7 @@ LONG        := signoff/runs/long.toml
 CROSSINGS   := signoff/runs/crossings.toml
 CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
-.PHONY: all build netlists coil model layout pex main test unit signoff clean \
+.PHONY: all build netlists coil model layout pex main test unit signoff plots clean \
         long-rf-vout long-main rf-step crossings pictures
 
 # ----------------------------------------------------------------------------
@@ -71,7 +71,7 @@ $(MODEL): model/rivwake.va
 # Tests
 # ----------------------------------------------------------------------------
 
-test: build unit signoff
+test: build unit signoff plots
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -82,6 +82,14 @@ signoff: build
 	    echo "=== signoff run $$config"; \
 	    signoff run $$config || status=1; \
 	done; exit $$status
+
+# Datasheet curves and the untrimmed threshold spread, from the run above;
+# doc/ holds the copies that the datasheet shows
+PLOTS       := build/plots
+
+plots:
+	@mkdir -p $(PLOTS)
+	$(PYTHON) doc/plots.py build/signoff/rivwake/spec $(PLOTS)
 
 # ----------------------------------------------------------------------------
 # Long runs outside CI, results recorded in the README

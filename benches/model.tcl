@@ -19,6 +19,8 @@ set quiet_levels {1.0 1.15}
 set clamp_steps  {-0.02 -0.01 0.0 0.01 0.02 0.04}
 set check_codes  {0 8 15}
 set fit_codes    {0 15}
+set edge_slopes  {0.5 1.5 2 2.5 3 10}
+set edge_levels  {0.85 1.03}
 set cold_store   1e-9
 set cold_stop    4e-3
 
@@ -91,8 +93,8 @@ proc core_draw {header base name settings} {
     expr {-[spice::figure $figures inet]}
 }
 
-# Quiescent lines in both PD states below the thresholds, then the clamp
-# with PD high and the PD line taken off
+# Quiescent lines in both PD states between the fall and the clamp, PGOOD
+# high where PD is low, then the clamp with PD high and the PD line taken off
 proc core_points {header base clamp} {
     set lines [dict create]
     foreach pd {0 1} {
@@ -100,61 +102,96 @@ proc core_points {header base clamp} {
         foreach vstore $::quiet_levels {
             lappend points $vstore [core_draw $header $base \
                 [format "quiet_%d_%04d" $pd [expr {round($vstore * 1e3)}]] \
-                [dict create pd $pd pgood0 0 idle 1 vstart $vstore load none]]
+                [dict create pd $pd pgood0 [expr {!$pd}] idle 1 vstart $vstore load none]]
         }
         dict set lines $pd [fit::quiet $points]
     }
     lassign [dict get $lines 1] conductance current
     set points {}
+    set draws {}
     foreach step $::clamp_steps {
         set vstore [format %.4f [expr {$clamp + $step}]]
         set draw [core_draw $header $base \
             [format "clamp_%04d" [expr {round($vstore * 1e3)}]] \
             [dict create pd 1 pgood0 0 idle 0 vstart $vstore load none]]
         lappend points $vstore [expr {$draw - $conductance * $vstore - $current}]
+        lappend draws $vstore $draw
     }
+    dict set lines draws $draws
     dict set lines clamp [fit::clamp $points]
     return $lines
 }
 
+# Core on a VSTORE ramp from below the thresholds, PGOOD low, at a slope
+# in mV/us; returns the current drawn over the ramp's second half
+proc ramp_draw {header base slope} {
+    lassign $::edge_levels start end
+    set rise [expr {($end - $start) / ($slope * 1e3)}]
+    set name [format "ramp_%05.1f" $slope]
+    set run [dict merge $base [dict create title $name pd 0 pgood0 0 vstart $start \
+        load none op_options [lindex $::op_ladder 0]]]
+    set lines [deck_head $header "core on a ramp, $name" [dict get $run op_options]]
+    lappend lines "xrest vstore vout pgood pd trim0 trim1 trim2 trim3 0 rivwake_core"
+    lappend lines {*}[static_ties $run rest]
+    lappend lines "vhold vstore 0 pwl(0 $start 1u $start [expr {1e-6 + $rise}] $end)"
+    lappend lines ".ic [join [core_start rest $run]]"
+    set stop [expr {1e-6 + $rise}]
+    set step [expr {$rise / 2000}]
+    lappend lines ".control" "save i(vhold) v(pgood)" "tran $step $stop 0 $step" \
+        {*}[measures [list inet "avg i(vhold) from=[expr {1e-6 + $rise / 2}] to=$stop" \
+            pgood_max "max v(pgood)"]] ".endc" ".end"
+    set figures [spice::run $::env(SIGNOFF_DIR) $name [join $lines \n]]
+    if {[spice::figure $figures pgood_max] > $start / 2} {
+        error "model: PGOOD rose on the $slope mV/us ramp"
+    }
+    expr {-[spice::figure $figures inet]}
+}
+
+# Current beyond the quiescent line on rising VSTORE, at each slope
+proc edge_points {header base active} {
+    lassign $active conductance current
+    set middle [expr {([lindex $::edge_levels 0] + [lindex $::edge_levels 1]) / 2
+        + ([lindex $::edge_levels 1] - [lindex $::edge_levels 0]) / 4}]
+    set points {}
+    foreach slope $::edge_slopes {
+        set draw [ramp_draw $header $base $slope]
+        lappend points $slope [expr {$draw - $conductance * $middle - $current}]
+    }
+    puts "model: edge currents $points"
+    fit::edge $points
+}
+
 # Rising threshold of one code on the trim bench's ramp, moved to start
-# 0.15 V below the nominal threshold and to end 0.15 V above it, because the
-# ends of the trim lie outside the 27 C search's range. The slope stays at
-# the search's 30 uV/us.
+# 0.15 V below the nominal threshold and to end 0.35 V above it, because the
+# ends of the trim lie outside the 27 C search's range and a slip in the
+# string must still give a figure. The slope stays at the search's 30 uV/us.
 proc ramp_rise {header netlist dir code} {
     set saved [list $trim::hold_level $trim::top_level $trim::top_time]
     set nominal [expr {$trim::target + $trim::step * ($code - 8)}]
     set slope [expr {($trim::top_level - $trim::hold_level) / ($trim::top_time - $trim::hold_end)}]
     set trim::hold_level [format %.3f [expr {$nominal - 0.15}]]
-    set trim::top_level  [format %.3f [expr {$nominal + 0.15}]]
-    set trim::top_time   [expr {$trim::hold_end + 0.3 / $slope}]
+    set trim::top_level  [format %.3f [expr {$nominal + 0.35}]]
+    set trim::top_time   [expr {$trim::hold_end + 0.5 / $slope}]
     set status [catch {trim::rise $header $netlist $dir $code} value]
     lassign $saved trim::hold_level trim::top_level trim::top_time
     if {$status} {
         error $value
     }
+    if {$value eq "none"} {
+        error "model: PGOOD did not rise at code $code on the ramp"
+    }
     return $value
 }
 
-# Rising thresholds at the corner's temperature, and the fall of code 8
+# Rising thresholds at the corner's temperature
 proc threshold_points {header} {
     set netlist $::env(SIGNOFF_NETLIST)
     set dir [file join $::env(SIGNOFF_DIR) thresholds]
-    set figures [trim::simulate $dir both_8 [trim::deck $header $netlist] \
-        [list trim::control 8 both]]
-    set rises [dict create 8 [spice::figure $figures rise_v]]
-    set ratio [expr {[spice::figure $figures fall_v] / [spice::figure $figures rise_v]}]
-    foreach code [lsort -unique [concat $::check_codes $::fit_codes]] {
-        if {$code == 8} {
-            continue
-        }
-        set value [ramp_rise $header $netlist $dir $code]
-        if {$value eq "none"} {
-            error "model: PGOOD did not rise at code $code on the ramp"
-        }
-        dict set rises $code $value
+    set rises [dict create]
+    foreach code [lsort -integer -unique [concat $::check_codes $::fit_codes]] {
+        dict set rises $code [ramp_rise $header $netlist $dir $code]
     }
-    dict create rises $rises fall_ratio $ratio
+    return $rises
 }
 
 # Transistors' VOUT at -10 dBm: the held bracket of rf_vout, narrowed, and
@@ -226,7 +263,7 @@ proc model_thresholds {params codes} {
     foreach code $codes {
         lappend lines [model_card env$code [dict merge $params \
             [dict create pin_dbm -80 trim $code]]]
-        lappend lines "vramp$code src$code 0 pwl(0 0.9 2m 1.3)" \
+        lappend lines "vramp$code src$code 0 pwl(0 0.6 4m 1.8)" \
             "rsrc$code src$code vstore$code 0.1" \
             "nenv$code vstore$code vout$code pgood$code clamping$code pd$code\
                 match0_$code match1_$code match2_$code bleed$code 0 env$code" \
@@ -238,30 +275,124 @@ proc model_thresholds {params codes} {
         lappend names rise_$code "when v(pgood$code)=0.5 rise=1" \
             vstore_$code "find v(vstore$code) when v(pgood$code)=0.5 rise=1"
     }
-    lappend lines ".control" "pre_osdi $::osdi" "tran 1u 2m 0 1u" \
+    lappend lines ".control" "pre_osdi $::osdi" "tran 1u 4m 0 1u uic" \
         {*}[measures $names] ".endc" ".end"
     join $lines \n
+}
+
+# Settled levels against input power from a cold start: VOUT into 100 kOhm
+# and 20 pF, and VSTORE into 10 MOhm with VOUT open
+proc model_powers {params match powers} {
+    set lines [model_head "levels against power"]
+    set names {}
+    foreach power $powers {
+        set tag [expr {round(-$power)}]
+        lappend lines [model_card env$tag [dict merge $params [dict create pin_dbm $power]]]
+        foreach load {vout low} {
+            set suffix ${load}_$tag
+            lappend lines "nenv$suffix vstore$suffix vout$suffix pgood$suffix clamping$suffix                pd$suffix match0_$suffix match1_$suffix match2_$suffix bleed$suffix 0 env$tag"                 "rpd$suffix pd$suffix 0 1k" "rbleed$suffix bleed$suffix 0 1k"                 "cstore$suffix vstore$suffix 0 $::cold_store"
+            foreach bit {0 1 2} {
+                set level [expr {($match >> $bit) & 1 ? "vstore$suffix" : "0"}]
+                lappend lines "rmatch${bit}_$suffix match${bit}_$suffix $level 1k"
+            }
+            if {$load eq "vout"} {
+                lappend lines "rload$suffix vout$suffix 0 100k" "cload$suffix vout$suffix 0 20p"
+                lappend names $suffix "find v(vout$suffix) at=$::cold_stop"
+            } else {
+                lappend lines "rload$suffix vstore$suffix 0 10meg"
+                lappend names $suffix "find v(vstore$suffix) at=$::cold_stop"
+            }
+        }
+    }
+    lappend lines ".control" "pre_osdi $::osdi" "tran 2u $::cold_stop 0 4u uic" \
+        {*}[measures $names] ".endc" ".end"
+    join $lines \n
+}
+
+# Current drawn with PD high and RF off against VSTORE
+proc model_clamp {params} {
+    set lines [model_head "clamp"]
+    lappend lines [model_card env [dict merge $params {pin_dbm -80}]] \
+        "vhold vstore 0 dc 1.1" \
+        "nenv vstore vout pgood clamping pd match0 match1 match2 bleed 0 env" \
+        "rpd pd vstore 1k" "rbleed bleed 0 1k" "rload vout 0 100k"
+    foreach bit {0 1 2} {
+        lappend lines "rmatch$bit match$bit 0 1k"
+    }
+    lappend lines ".control" "pre_osdi $::osdi" "dc vhold 1.10 1.32 0.01" \
+        "let draw = -i(vhold)" "print draw" ".endc" ".end"
+    join $lines \n
+}
+
+# Curves for the datasheet, written to curves.csv in the run folder
+proc write_curves {params match rises clamp_points} {
+    set dir [file join $::env(SIGNOFF_DIR) model]
+    set corner $::env(SIGNOFF_CORNER)
+    set rows [list "curve,corner,source,x,y"]
+
+    set powers {-20 -18 -16 -14 -12 -10 -8 -6 -5}
+    set figures [spice::run $dir powers [model_powers $params $match $powers]]
+    foreach power $powers {
+        set tag [expr {round(-$power)}]
+        lappend rows "vout_power,$corner,model,$power,[spice::figure $figures vout_$tag]"
+        lappend rows "vstore_power,$corner,model,$power,[spice::figure $figures low_$tag]"
+    }
+
+    set codes {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend codes $code
+    }
+    set figures [spice::run $dir trim_codes [model_thresholds $params $codes]]
+    foreach code $codes {
+        lappend rows "rise_code,$corner,model,$code,[spice::figure $figures vstore_$code]"
+    }
+    dict for {code value} $rises {
+        lappend rows "rise_code,$corner,transistors,$code,$value"
+    }
+
+    spice::run $dir clamp [model_clamp $params]
+    set file [open [file join $dir clamp.log]]
+    set text [read $file]
+    close $file
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s*$} $line -> vstore draw]
+                && [string is double -strict $vstore] && [string is double -strict $draw]} {
+            lappend rows "clamp_draw,$corner,model,$vstore,$draw"
+            incr count
+        }
+    }
+    if {$count == 0} {
+        error "model: the clamp sweep printed no current"
+    }
+    foreach {vstore draw} $clamp_points {
+        lappend rows "clamp_draw,$corner,transistors,$vstore,$draw"
+    }
+
+    set file [open [file join $::env(SIGNOFF_DIR) curves.csv] w]
+    puts $file [join $rows \n]
+    close $file
 }
 
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
-proc threshold_params {thresholds} {
+proc threshold_params {rises} {
     set points {}
     foreach code $::fit_codes {
-        lappend points $code [dict get $thresholds rises $code]
+        lappend points $code [dict get $rises $code]
     }
     lassign [fit::threshold $points] mid step
-    dict create v_rise_mid $mid v_step $step fall_ratio [dict get $thresholds fall_ratio]
+    dict create v_rise_mid $mid v_step $step
 }
 
-proc threshold_errors {params thresholds} {
+proc threshold_errors {params rises} {
     set figures [spice::run [file join $::env(SIGNOFF_DIR) model] thresholds \
         [model_thresholds $params $::check_codes]]
     foreach code $::check_codes {
         set model [spice::figure $figures vstore_$code]
-        set transistors [dict get $thresholds rises $code]
+        set transistors [dict get $rises $code]
         set error [expr {1e3 * abs($model - $transistors)}]
         puts "model: code $code rises at [format %.4f $model] V, transistors\
             [format %.4f $transistors] V"
@@ -272,10 +403,10 @@ proc threshold_errors {params thresholds} {
 proc model_bench {} {
     set header   [spice::header $::env(SIGNOFF_HEADER)]
     set header27 [spice::header $::env(SIGNOFF_HEADER) 27]
-    set thresholds [threshold_points $header]
-    set params [threshold_params $thresholds]
+    set rises [threshold_points $header]
+    set params [threshold_params $rises]
     if {[parameter thr_only 0]} {
-        threshold_errors $params $thresholds
+        threshold_errors $params $rises
         return
     }
 
@@ -288,6 +419,7 @@ proc model_bench {} {
     dict set base trim [dict get $levels trim]
     dict set base rise [dict get $levels rise]
     dict set base fall [dict get $levels fall]
+    dict set params fall_ratio [expr {[dict get $levels fall] / [dict get $levels rise]}]
 
     # transistors' own VOUT, with PGOOD high and the switch on
     set reference [reference_vout $header [dict merge $base {load vout pgood0 1}]]
@@ -327,6 +459,11 @@ proc model_bench {} {
     dict set params w_clamp $w_clamp
     dict set params g_clamp $g_clamp
     dict set params r_on [expr {100e3 * ([dict get $reference limit] - $::vout_limit) / $::vout_limit}]
+    lassign [edge_points $header $base [dict get $core 0]] c_core i_edge s_edge w_edge
+    dict set params c_core $c_core
+    dict set params i_edge $i_edge
+    dict set params s_edge $s_edge
+    dict set params w_edge $w_edge
     puts "model: [model_card env $params]"
 
     set figures [spice::run [file join $::env(SIGNOFF_DIR) model] start \
@@ -340,6 +477,7 @@ proc model_bench {} {
     puts "vout_v = [format %.4f $vout]"
     puts "vout_error_pct = [format %.3f $error]"
     puts "coldstart_ms = [format %.4f [expr {1e3 * [spice::figure $figures pgood_time]}]]"
+    write_curves $params $best $rises [dict get $core draws]
 }
 
 if {[catch model_bench message]} {

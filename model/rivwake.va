@@ -12,7 +12,7 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
     input  pd, match0, match1, match2, bleed;
     electrical vstore, vout, pgood, clamping, pd, match0, match1, match2,
                bleed, vss;
-    electrical state;
+    electrical state, slope;
 
     // ------------------------------------------------------------------------
     // Operating point
@@ -59,6 +59,12 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
     parameter real w_detect   = 1e-3   from (0:inf);
     parameter real tau_detect = 1e-6   from (0:inf);
 
+    parameter real c_core      = 5e-12 from [0:inf);
+    parameter real i_edge      = 10e-6 from [0:inf);
+    parameter real s_edge      = 2     from (0:inf);
+    parameter real w_edge      = 0.06  from (0:inf);
+    parameter real v_awake     = 0.8;
+
     parameter real r_on    = 1.2e3  from (0:inf);
     parameter real r_off   = 1e12   from (0:inf);
     parameter real r_bleed = 24e3   from (0:inf);
@@ -66,7 +72,7 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
 
     real code, f_res, detune, p_in, v_open, r_out, i_rect;
     real i_quiet, powered_down, v_rise, v_fall, v_clamp, i_clamp;
-    real target, closed, bleeding;
+    real target, selected, closed, bleeding, i_edge_now;
 
     analog function real over;
         input x, width;
@@ -102,16 +108,27 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
         v_clamp = clamp_ratio * v_rise;
         i_clamp = g_clamp * w_clamp * ln(1 + exp((V(vstore, vss) - v_clamp) / w_clamp));
 
-        // PGOOD: a continuous state that selects its own threshold
+        // PGOOD: a continuous state that selects its own threshold. The
+        // selection switches near half state, so that a small state does not
+        // pull the rising threshold down.
+        selected = over(V(state, vss) - 0.5, 0.02);
         target = (1 - powered_down)
-               * over(V(vstore, vss) - v_fall - V(state, vss) * (v_rise - v_fall), w_detect);
+               * over(V(vstore, vss) - v_rise + selected * (v_rise - v_fall), w_detect);
         I(state, vss) <+ V(state, vss) - target;
         I(state, vss) <+ ddt(tau_detect * V(state, vss));
+
+        // rise rate of the store in mV/us on a node of its own, and the edge
+        // booster's sink above bias-good, which holds a fast rise back
+        I(slope, vss) <+ V(slope, vss);
+        I(slope, vss) <+ -ddt(1e-3 * V(vstore, vss));
+        i_edge_now = i_edge * over(V(slope, vss) - s_edge, w_edge)
+                   * over(V(vstore, vss) - v_awake, 0.02);
 
         closed   = V(state, vss) * (1 - powered_down);
         bleeding = over(V(bleed, vss) - 0.5, 0.05);
 
-        I(vstore, vss)  <+ i_quiet + i_clamp - i_rect;
+        I(vstore, vss)  <+ i_quiet + i_clamp + i_edge_now - i_rect;
+        I(vstore, vss)  <+ ddt(c_core * V(vstore, vss));
         I(vstore, vss)  <+ bleeding * V(vstore, vss) / r_bleed;
         I(vstore, vout) <+ V(vstore, vout) * (closed / r_on + 1 / r_off);
         V(pgood, vss)    <+ V(vstore, vss) * closed;

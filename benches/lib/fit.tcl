@@ -86,7 +86,7 @@ proc fit::simplex {cost start scale {count 4000} {tolerance 1e-12}} {
         # centroid of all but the worst
         set centre [lrepeat $size 0.0]
         foreach vertex [lrange $vertices 0 end-1] {
-            set centre [lmap c $centre v $vertex {expr {$c + $v / $size}}]
+            set centre [lmap c $centre v $vertex {expr {$c + $v / double($size)}}]
         }
         set far [lindex $vertices end]
         set reflected [lmap c $centre w $far {expr {2 * $c - $w}}]
@@ -113,7 +113,7 @@ proc fit::simplex {cost start scale {count 4000} {tolerance 1e-12}} {
         }
 
         # contract towards the centre, or shrink towards the best
-        set inner [lmap c $centre w $far {expr {($c + $w) / 2}}]
+        set inner [lmap c $centre w $far {expr {($c + $w) / 2.0}}]
         set inner_cost [{*}$cost $inner]
         incr calls
         if {$inner_cost < $worst} {
@@ -123,7 +123,7 @@ proc fit::simplex {cost start scale {count 4000} {tolerance 1e-12}} {
         }
         set first [lindex $vertices 0]
         for {set index 1} {$index <= $size} {incr index} {
-            set vertex [lmap b $first v [lindex $vertices $index] {expr {($b + $v) / 2}}]
+            set vertex [lmap b $first v [lindex $vertices $index] {expr {($b + $v) / 2.0}}]
             lset vertices $index $vertex
             lset costs $index [{*}$cost $vertex]
             incr calls
@@ -314,6 +314,77 @@ proc fit::clamp {points} {
     lassign [simplex $cost $start [list 0.01 0.005 [expr {$largest / 0.1}]]] values
     lassign [simplex $cost $values [list 0.005 0.002 [expr {$largest / 0.3}]]] values
     return $values
+}
+
+# Current beyond the quiescent one on rising VSTORE, from points {slope
+# current ...} with the slope in mV/us: a capacitance c_core and the edge
+# booster's sink, i_edge * over(slope - s_edge, w_edge). Returns
+# {c_core i_edge s_edge w_edge}.
+proc fit::edge {points} {
+    if {[llength $points] < 8 || [llength $points] % 2 != 0} {
+        error "fit: the edge current needs four slopes or more"
+    }
+    set slopes {}
+    foreach {slope current} $points {
+        number $slope slope
+        number $current current
+        if {$slope <= 0} {
+            error "fit: slope $slope is not a rise"
+        }
+        lappend slopes $slope
+    }
+    if {[llength [lsort -unique -real $slopes]] != [llength $slopes]} {
+        error "fit: the edge slopes repeat"
+    }
+
+    # The booster turns on within a few percent of its slope, which a simplex
+    # cannot follow, so onset and width are searched on a grid and the two
+    # currents, linear at a given onset and width, are solved at each step.
+    set best ""
+    foreach fraction {0.02 0.03 0.05 0.07 0.1} {
+        for {set step 10} {$step <= 1000} {incr step} {
+            set onset [expr {$step * 0.01}]
+            set width [expr {$fraction * $onset}]
+            set saa 0.0; set sab 0.0; set sbb 0.0; set sac 0.0; set sbc 0.0
+            foreach {slope current} $points {
+                set weight [expr {1.0 / pow(max(abs($current), 1e-7), 2)}]
+                set a [expr {$slope * 1e3}]
+                set b [over [expr {$slope - $onset}] $width]
+                set saa [expr {$saa + $weight * $a * $a}]
+                set sab [expr {$sab + $weight * $a * $b}]
+                set sbb [expr {$sbb + $weight * $b * $b}]
+                set sac [expr {$sac + $weight * $a * $current}]
+                set sbc [expr {$sbc + $weight * $b * $current}]
+            }
+            set determinant [expr {$saa * $sbb - $sab * $sab}]
+            if {$sbb <= 0 || abs($determinant) <= 1e-12 * $saa * $sbb} {
+                continue
+            }
+            set c_core [expr {($sac * $sbb - $sbc * $sab) / $determinant}]
+            set i_edge [expr {($sbc * $saa - $sac * $sab) / $determinant}]
+            # a negative part is dropped and the other solved alone
+            if {$c_core < 0} {
+                set c_core 0.0
+                set i_edge [expr {max(0.0, $sbc / $sbb)}]
+            } elseif {$i_edge < 0} {
+                set i_edge 0.0
+                set c_core [expr {max(0.0, $sac / $saa)}]
+            }
+            set sum 0.0
+            foreach {slope current} $points {
+                set model [expr {$c_core * $slope * 1e3
+                    + $i_edge * [over [expr {$slope - $onset}] $width]}]
+                set sum [expr {$sum + pow(($model - $current) / max(abs($current), 1e-7), 2)}]
+            }
+            if {$best eq "" || $sum < [lindex $best 4]} {
+                set best [list $c_core $i_edge $onset $width $sum]
+            }
+        }
+    }
+    if {$best eq ""} {
+        error "fit: no edge booster fits the currents"
+    }
+    lrange $best 0 3
 }
 
 # ----------------------------------------------------------------------------

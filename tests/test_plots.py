@@ -1,0 +1,63 @@
+# ============================================================================
+# test_plots.py  Tests of the datasheet's threshold spread
+# ============================================================================
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc"))
+import plots  # noqa: E402
+
+
+def write_sample(spec, corner, number, text):
+    folder = os.path.join(spec, "thr", f"{corner}_sample_{number}", "trim")
+    os.makedirs(folder)
+    with open(os.path.join(folder, "rise_8.log"), "w") as handle:
+        handle.write(text)
+
+
+class Spread(unittest.TestCase):
+    def test_known_values(self):
+        mean, sigma, low, high = plots.spread([1.0, 1.2, 1.1, 1.3, 0.9])
+        self.assertAlmostEqual(mean, 1.1)
+        self.assertAlmostEqual(sigma, 0.158113883, places=6)
+        self.assertEqual((low, high), (0.9, 1.3))
+
+    def test_order_does_not_matter(self):
+        self.assertEqual(plots.spread([1.05, 1.15]), plots.spread([1.15, 1.05]))
+
+    def test_one_value_fails(self):
+        with self.assertRaises(ValueError):
+            plots.spread([1.1])
+
+
+class Samples(unittest.TestCase):
+    def test_rises_by_corner(self):
+        with tempfile.TemporaryDirectory() as spec:
+            write_sample(spec, "slow_cold", 1, "x\n@@ rise_v 1.08\n")
+            write_sample(spec, "slow_cold", 2, "@@ rise_v 1.12\n")
+            write_sample(spec, "tt", 1, "@@ rise_v 1.10\n")
+            rises = plots.untrimmed_rises(spec)
+        self.assertEqual(sorted(rises["slow_cold"]), [1.08, 1.12])
+        self.assertEqual(rises["tt"], [1.10])
+
+    def test_log_without_figure_fails(self):
+        with tempfile.TemporaryDirectory() as spec:
+            write_sample(spec, "tt", 1, "spice: timestep too small\n")
+            with self.assertRaises(RuntimeError):
+                plots.untrimmed_rises(spec)
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(RuntimeError):
+            plots.spread_table({"tt": [1.1, 1.2]})
+
+    def test_missing_curves_fail(self):
+        with tempfile.TemporaryDirectory() as spec:
+            with self.assertRaises(RuntimeError):
+                plots.read_curves(spec)
+
+
+if __name__ == "__main__":
+    unittest.main()

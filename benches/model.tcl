@@ -162,16 +162,18 @@ proc edge_points {header base active} {
 }
 
 # Rising threshold of one code on the trim bench's ramp, moved to start
-# 0.15 V below the nominal threshold and to end 0.35 V above it, because the
-# ends of the trim lie outside the 27 C search's range and a slip in the
-# string must still give a figure. The slope stays at the search's 30 uV/us.
+# 0.25 V below the nominal threshold and to end 0.35 V above it, because the
+# ends of the trim lie outside the 27 C search's range, an untrimmed part
+# sits up to 50 mV off, and a slip in the string must still give a figure.
+# The slope stays at the search's 30 uV/us. A rise on the hold gives none.
 proc ramp_rise {header netlist dir code} {
     set saved [list $trim::hold_level $trim::top_level $trim::top_time]
     set nominal [expr {$trim::target + $trim::step * ($code - 8)}]
     set slope [expr {($trim::top_level - $trim::hold_level) / ($trim::top_time - $trim::hold_end)}]
-    set trim::hold_level [format %.3f [expr {$nominal - 0.15}]]
+    set trim::hold_level [format %.3f [expr {$nominal - 0.25}]]
     set trim::top_level  [format %.3f [expr {$nominal + 0.35}]]
-    set trim::top_time   [expr {$trim::hold_end + 0.5 / $slope}]
+    set trim::top_time   [expr {$trim::hold_end + 0.6 / $slope}]
+    set hold $trim::hold_level
     set status [catch {trim::rise $header $netlist $dir $code} value]
     lassign $saved trim::hold_level trim::top_level trim::top_time
     if {$status} {
@@ -179,6 +181,9 @@ proc ramp_rise {header netlist dir code} {
     }
     if {$value eq "none"} {
         error "model: PGOOD did not rise at code $code on the ramp"
+    }
+    if {$value < $hold + 0.01} {
+        error "model: PGOOD rose at code $code before the ramp, at $value V"
     }
     return $value
 }
@@ -280,10 +285,13 @@ proc model_thresholds {params codes} {
     join $lines \n
 }
 
-# Settled levels against input power from a cold start: VOUT into 100 kOhm
-# and 20 pF, and VSTORE into 10 MOhm with VOUT open
+# Levels against input power from a cold start, averaged over the last
+# millisecond: VOUT into 100 kOhm and 20 pF, and VSTORE into 10 MOhm with
+# VOUT open. Where the store cannot hold the load, PGOOD cycles and VOUT is
+# its average.
 proc model_powers {params match powers} {
     set lines [model_head "levels against power"]
+    set from [expr {$::cold_stop - 1e-3}]
     set names {}
     foreach power $powers {
         set tag [expr {round(-$power)}]
@@ -297,10 +305,10 @@ proc model_powers {params match powers} {
             }
             if {$load eq "vout"} {
                 lappend lines "rload$suffix vout$suffix 0 100k" "cload$suffix vout$suffix 0 20p"
-                lappend names $suffix "find v(vout$suffix) at=$::cold_stop"
+                lappend names $suffix "avg v(vout$suffix) from=$from to=$::cold_stop"
             } else {
                 lappend lines "rload$suffix vstore$suffix 0 10meg"
-                lappend names $suffix "find v(vstore$suffix) at=$::cold_stop"
+                lappend names $suffix "avg v(vstore$suffix) from=$from to=$::cold_stop"
             }
         }
     }

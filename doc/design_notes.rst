@@ -1267,3 +1267,31 @@ VSTORE at -14 dBm (V)                  1.018/1.114      0.993/1.137      0.975/1
 Every binding row of these benches is met. The stretch row at 2.45 GHz
 (33 uW for a lossless bank) is missed at tt and slow_cold. ``rf_clamp`` and
 ``main`` were not run on the extracted core here.
+
+6. Envelope model
+=================
+
+6.1 Hysteresis that pulled the rising threshold down
+----------------------------------------------------
+
+The first model made PGOOD's state select its own threshold linearly, as
+``v_rise - state * (v_rise - v_fall)``, through a sigmoid 1 mV wide. The
+state's positive feedback then tipped over about 5 mV below the rising
+threshold, and the first cut of the model bench read every code 5 to 6 mV
+low against the trim bench's ramps (tt, threshold part alone). The state
+now selects the falling threshold through a second sigmoid centred at half
+state, so a small state moves nothing, and the three codes agree within
+1.3 mV at tt. An earlier slip had the selection reversed, so that a low
+state used the falling threshold; the same run read code 8 82 mV low.
+
+6.2 Fits that stopped early
+---------------------------
+
+The simplex took its centroid with integer division when its start values
+were whole numbers, and stopped at the first vertex; the unit test with a
+known minimum caught it (``tests/fit.test``). The edge booster turns on
+between 1.5 and 2.5 mV/us of VSTORE's rise (26 nA at 1.5, 34 uA at 2.0,
+135 uA at 2.5 mV/us at tt), which a simplex over a sigmoid could not
+follow: it settled at an onset of 2.7 or 5.9 mV/us. The onset and width
+are now searched on a grid with the two currents solved linearly at each
+step, which gives 2.05 mV/us, 41 uV/us wide and 146 uA at tt.

@@ -32,7 +32,8 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
     parameter real w_switch = 0.03    from (0:inf);
 
     // ------------------------------------------------------------------------
-    // Rectifier, a source whose open voltage and resistance follow the power
+    // Rectifier, a source whose open voltage and resistance follow the power,
+    // less the reverse leakage of its devices
     // ------------------------------------------------------------------------
     parameter real g_open  = 120     from (0:inf);
     parameter real v_loss  = 0.3;
@@ -40,6 +41,7 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
     parameter real p_ref   = 30e-6   from (0:inf);
     parameter real r_power = 0.5;
     parameter real v_knee  = 0.02    from (0:inf);
+    parameter real g_leak  = 0       from [0:inf);
 
     // ------------------------------------------------------------------------
     // Quiescent current, clamp, detector and switch
@@ -63,6 +65,7 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
     parameter real i_edge      = 10e-6 from [0:inf);
     parameter real s_edge      = 2     from (0:inf);
     parameter real w_edge      = 0.06  from (0:inf);
+    parameter real tau_edge    = 0.2e-6 from (0:inf);
     parameter real v_awake     = 0.8;
 
     parameter real r_on    = 1.2e3  from (0:inf);
@@ -94,7 +97,8 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
         // rectified current into the store
         v_open = g_open * sqrt(p_in) - v_loss;
         r_out  = r_ref * pow(p_ref / p_in, r_power);
-        i_rect = v_knee / r_out * ln(1 + exp((v_open - V(vstore, vss)) / v_knee));
+        i_rect = v_knee / r_out * ln(1 + exp((v_open - V(vstore, vss)) / v_knee))
+               - g_leak * V(vstore, vss);
 
         // divider, reference, comparator and clamp amplifier
         powered_down = over(V(pd, vss) - 0.5, 0.05);
@@ -118,8 +122,11 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
         I(state, vss) <+ ddt(tau_detect * V(state, vss));
 
         // rise rate of the store in mV/us on a node of its own, and the edge
-        // booster's sink above bias-good, which holds a fast rise back
+        // booster's sink above bias-good, which holds a fast rise back. The
+        // rate is taken through tau_edge, as the booster senses it through a
+        // capacitor, which also keeps its steep onset from stalling the solver.
         I(slope, vss) <+ V(slope, vss);
+        I(slope, vss) <+ ddt(tau_edge * V(slope, vss));
         I(slope, vss) <+ -ddt(1e-3 * V(vstore, vss));
         i_edge_now = i_edge * over(V(slope, vss) - s_edge, w_edge)
                    * over(V(vstore, vss) - v_awake, 0.02);

@@ -14,7 +14,7 @@ proc near {value expected tolerance} {
 # best code's neighbours at the band edges, held levels at two powers and
 # the bank open at low VSTORE
 set truth [dict create c_fixed 105e-15 c_unit 5e-15 q_load 3.0 g_open 250.0 \
-    v_loss 0.5 r_ref 110e3 r_power 0.5 v_switch 0.45 short_scale 0.95]
+    v_loss 0.5 r_ref 110e3 r_power 0.5 v_switch 0.45 g_leak 2e-6 short_scale 0.95]
 
 proc known_points {truth} {
     set settings {}
@@ -89,14 +89,15 @@ test fit-2.1 {the known rectifier comes back within 2 percent} -body {
     set wrong
 } -result {}
 
-test fit-2.2 {currents twice as large give a different source} -body {
+test fit-2.2 {currents twice as large are fitted twice as large} -body {
     set doubled [lmap point [known_points $truth] {
         dict set point current [expr {2 * [dict get $point current]}]
     }]
     set found [fit::rectifier $doubled 3]
-    list [near [dict get $found r_ref] [dict get $truth r_ref] 0.2] \
-        [expr {[dict get $found misfit] < 0.05}]
-} -result {0 1}
+    set point [dict create code 3 vstore 1.1 pin_dbm -10 freq 2.45e9]
+    near [fit::rectifier_current $found $point] \
+        [expr {2 * [fit::rectifier_current $truth $point]}] 0.03
+} -result 1
 
 test fit-2.3 {a point without its current fails} -body {
     set points [known_points $truth]

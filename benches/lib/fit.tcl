@@ -10,7 +10,7 @@ namespace eval fit {
     variable w_switch 0.03
 
     # rectifier parameters in the order the simplex moves them
-    variable rectifier_names {c_fixed c_unit q_load g_open v_loss r_ref r_power v_switch short_scale}
+    variable rectifier_names {c_fixed c_unit q_load g_open v_loss r_ref r_power v_switch g_leak short_scale}
 }
 
 proc fit::number {value what} {
@@ -166,7 +166,7 @@ proc fit::rectifier_current {params point} {
     set r_out  [expr {$r_ref * pow($p_ref / $p_in, $r_power)}]
     set x [expr {($v_open - $vstore) / $v_knee}]
     set soft [expr {$x > 30 ? $x : log(1 + exp($x))}]
-    expr {$v_knee / $r_out * $soft}
+    expr {$v_knee / $r_out * $soft - $g_leak * $vstore}
 }
 
 # Relative misfit over the points; short search runs carry their own scale
@@ -178,6 +178,7 @@ proc fit::rectifier_cost {points values} {
     }
     dict with params {}
     if {$c_fixed <= 0 || $c_unit < 0 || $q_load <= 0 || $g_open <= 0 || $r_ref <= 0
+            || $g_leak < 0 || $v_switch < 0.2 || $v_switch > 0.9
             || $short_scale <= 0.5 || $short_scale > 1.5} {
         return 1e30
     }
@@ -245,9 +246,9 @@ proc fit::rectifier {points best} {
     set result ""
     foreach c_unit {4e-15 8e-15 16e-15} {
         set c_fixed [expr {max(10e-15, $c_tuned - $best * $c_unit)}]
-        set start [list $c_fixed $c_unit 5.0 $g_open $v_loss $r_ref $r_power 0.45 1.0]
+        set start [list $c_fixed $c_unit 5.0 $g_open $v_loss $r_ref $r_power 0.45 1e-8 1.0]
         set scale [list [expr {0.2 * $c_fixed}] [expr {0.3 * $c_unit}] 2.0 \
-            [expr {0.1 * $g_open}] 0.05 [expr {0.1 * $r_ref}] 0.1 0.05 0.05]
+            [expr {0.1 * $g_open}] 0.05 [expr {0.1 * $r_ref}] 0.1 0.05 1e-7 0.05]
         set trial [simplex [list fit::rectifier_cost $points] $start $scale]
         lassign $trial values cost
         set trial [simplex [list fit::rectifier_cost $points] $values $scale]

@@ -1,0 +1,139 @@
+..  ==========================================================================
+..  datasheet.rst  Datasheet of the rivwake harvester macro
+..  ==========================================================================
+
+=====================================================
+rivwake: 2.45 GHz RF energy harvester for IHP SG13G2
+=====================================================
+
+1. Description
+==============
+
+rivwake is a hard macro that harvests RF energy at 2.40 to 2.50 GHz for a
+batteryless sensor tag. A balanced 50 Ohm port drives an L-match made of two
+half-coils and a 3-bit switched MIM bank, which raises the swing across a
+two-stage cross-coupled differential CMOS rectifier in sg13_lv. The rectifier
+charges an external store on VSTORE. A self-biased MOS reference and one
+trimmed rhigh divider serve a PGOOD comparator with hysteresis and a shunt
+clamp that keeps VSTORE below 1.3 V. An sg13_hv PMOS switch connects VSTORE
+to VOUT while PD is low and PGOOD is high. Every block runs from VSTORE, so
+the macro has no supply pin. The clamp also takes a bleed request and gives a
+clamping flag, which a match-trim search in the PMIC's always-on logic uses to
+refine the bank code in the field (section 7).
+
+The block diagram below shows the signal path and the shared divider.
+
+::
+
+   RFP --[ coil ]--+- RF+ -+----------------+
+                 [bank]    | rect, 2 stages +-- VSTORE --+-- [MSW hv PMOS] -- VOUT
+   RFN --[ coil ]--+- RF- -+----------------+     |      |        ^ PGOOD and not PD
+                 MATCH[2:0]                       |   [MCL hv NMOS] <-- clamp OTA <-- TAP_CLAMP, VREF
+                                                  |      BLEED --> sink    CLAMPING <-- MCL replica
+                 divider (rhigh + MIM, TRIM[3:0] at the top) -- TAP_FALL, TAP_RISE -- comparator -- PGOOD
+                                                  |        reference (VREF, bias, BGOOD)      PD --+
+
+2. Pins
+=======
+
+The macro's pins are listed in the following table.
+
+==========  =========  ==========================================================
+Pin         Direction  Function
+==========  =========  ==========================================================
+RFP, RFN    in         balanced 50 Ohm RF port, 2.40 to 2.50 GHz, -20 to -5 dBm
+VSTORE      inout      rectifier output and supply of every block, 1 nF to 1 uF
+VOUT        out        switched output, rated into 100 kOhm in parallel with 20 pF
+PGOOD       out        rises at 1.1 V, falls at 0.95 V, low while PD is high
+PD          in         power down, high active, static
+TRIM[3:0]   in         threshold trim, static, code 8 is mid-scale
+MATCH[2:0]  in         shunt bank code, static or driven by the search logic
+BLEED       in         switches a sink of about @@BLEED@@ onto VSTORE while high
+CLAMPING    out        high while the clamp sinks more than about @@FLAG@@
+VSS                    ground and substrate
+==========  =========  ==========================================================
+
+Static inputs are tied to VSTORE or VSS. They read low while VSTORE is below
+about 0.5 V, so the bank is open and VOUT is off during a cold start.
+
+3. Operating conditions
+=======================
+
+The macro is specified over the conditions in the following table.
+
+=============================  ===================================
+Condition                      Range
+=============================  ===================================
+RF frequency                   2.40 to 2.50 GHz
+Available RF power             -20 to -5 dBm, balanced 50 Ohm
+Temperature                    0 to 70 C
+Storage capacitor on VSTORE    1 nF to 1 uF
+Load on VOUT                   down to 100 kOhm in parallel with 20 pF
+Coil                           the pi model of section 1, Q of 10 or more
+Search logic clock             0.5 to 2 MHz, 1 MHz nominal
+=============================  ===================================
+
+Process corners are tt at 27 C, ss at 0 C with worst-case passives
+(slow_cold) and ff at 70 C with best-case passives (fast_hot). The crossed
+corners (sf, fs, passives against transistors) were run once outside CI
+(README section 5.2).
+
+4. Electrical characteristics
+=============================
+
+@@TABLE@@
+
+5. Trim procedure
+=================
+
+Both codes are chosen at 27 C on every part, with the part on a probe card
+that ties the static pins through the tester. The match code depends on the
+process corner and the threshold code on the reference and the comparator's
+offset, so neither can be fixed in the design.
+
+The match code is chosen first, with the store held by the tester:
+
+1. Tie PD high and TRIM to code 8. Force VSTORE to 1.10 V from a source that
+   measures its current.
+2. Drive RFP and RFN in antiphase at 2.45 GHz with -10 dBm available from a
+   balanced 50 Ohm source.
+3. For each MATCH code from 0 to 7, wait 10 us and read the current that the
+   rectifier pushes into the forcing source.
+4. Keep the code with the most current. Where two codes are within the
+   tester's resolution, keep the lower one.
+
+The threshold code is chosen with RF off:
+
+1. Tie PD low and MATCH to its chosen code. Drive VSTORE through 0.1 Ohm from
+   0 V to 0.95 V, hold it for 0.6 ms, then ramp it at 30 mV/ms to 1.25 V.
+2. With TRIM at code 8, record VSTORE where PGOOD rises through half of
+   VSTORE.
+3. Take the code ``8 + round((1.100 V - Vrise) / 21.3 mV)``, limited to 0 to
+   15, and repeat the ramp at that code and its neighbour on the far side of
+   1.100 V.
+4. Keep the code whose rising threshold lies closest to 1.100 V. A tie keeps
+   the lower code. Where PGOOD does not rise by 1.25 V, the code counts as
+   above the target.
+5. Ramp down from 1.25 V at 30 mV/ms and check that PGOOD falls at least
+   100 mV below its rise.
+
+The ramp lags the divider by about 50 us, so a faster ramp moves both
+thresholds outwards by its slope times 50 us. The benches of section 4 trim
+in the same way (``benches/lib/trim.tcl``) on every mismatch sample at 27 C
+and then measure at the corner's temperature.
+
+6. Untrimmed spread of the rising threshold
+===========================================
+
+@@SPREAD@@
+
+7. Match-trim search
+====================
+
+The search logic (``rtl/match_search.sv``) is synthesisable SystemVerilog
+that runs in the PMIC's always-on domain. Once PGOOD and AUTO are both high,
+it tries every bank code, starting with the production code, and keeps the
+one under which the store recovers fastest from a bleed of the clamp. Its
+design, pins and sequence are given in ``doc/match_search.rst``.
+
+@@LOGIC@@

@@ -104,7 +104,7 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
 
         // PGOOD: a continuous state that selects its own threshold
         target = (1 - powered_down)
-               * over(V(vstore, vss) - v_fall - V(state, vss) * (v_rise - v_fall), w_detect);
+               * over(V(vstore, vss) - v_rise + V(state, vss) * (v_rise - v_fall), w_detect);
         I(state, vss) <+ V(state, vss) - target;
         I(state, vss) <+ ddt(tau_detect * V(state, vss));
 

@@ -20,7 +20,7 @@ CROSSINGS   := signoff/runs/crossings.toml
 CROSSED     := sf_cold,sf_hot,fs_cold,fs_hot,slow_bcs,fast_wcs
 
 .PHONY: all build netlists coil model layout pex main test unit signoff clean \
-        long-rf-vout long-main rf-step crossings pictures
+        long-rf-vout long-main rf-step crossings pictures logic flow
 
 # ----------------------------------------------------------------------------
 # Main job
@@ -66,6 +66,18 @@ model: $(MODEL)
 $(MODEL): model/rivwake.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
+
+# ----------------------------------------------------------------------------
+# Match-trim search
+# ----------------------------------------------------------------------------
+
+# The logic bench runs the RTL in ngspice around the model; the flow bench
+# takes it through the stock OpenROAD flow in build/flow.
+logic: model
+	signoff sim $(CONFIG) logic --corner tt
+
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -40,12 +40,17 @@ set all_cases {
     {loaded_1n 1e-9 -10 2.45e9 240e3 3  1.0e-3 {}}
     {strong_1n 1e-9  -9 2.40e9  none 3 10.0e-3 {}}
 }
+# LOGIC_CASES picks some cases by name while designing
 set cases $all_cases
 if {[info exists env(LOGIC_CASES)]} {
     set cases [lmap case $all_cases {
         if {[lindex $case 0] ni $env(LOGIC_CASES)} continue
         set case
     }]
+    if {[llength $cases] != [llength $env(LOGIC_CASES)]} {
+        puts stderr "logic: LOGIC_CASES names a case that does not exist"
+        exit 1
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -176,6 +181,18 @@ proc case_deck {image params store load pin stop auto} {
 # Cases
 # ----------------------------------------------------------------------------
 
+# d_cosim only warns when Icarus cannot load the image or the port counts
+# differ, and the run then goes on with the logic's outputs held low.
+proc cosim_ran {log} {
+    set text [read_file $log]
+    if {[regexp -line {^.*(mismatched XSPICE/co-simulator|Unable to open).*$} $text line]} {
+        error "logic: $log: $line"
+    }
+    if {![string match "*logic_cosim: match_search running*" $text]} {
+        error "logic: $log: the logic did not start in Icarus"
+    }
+}
+
 proc check {name passed message} {
     if {!$passed} {
         incr ::failures
@@ -200,6 +217,7 @@ proc run_case {image defaults case} {
     set figures [spice::run [file join $::work $name] $name \
         [case_deck $image $deck_params $store $load $pin $stop $auto]]
     puts "logic: $name: ngspice took [expr {([clock milliseconds] - $start) / 1000.0}] s"
+    cosim_ran [file join $::work $name $name.log]
 
     set levels [lmap bit {0 1 2} {spice::figure $figures match${bit}_end}]
     set chosen [logic::code $levels $::logic_high]
@@ -237,7 +255,7 @@ proc logic_bench {} {
     set ::failures 0
     set reset [reset_test]
     check reset [expr {[dict get $reset reset_wrong] == 0}] \
-        "[dict get $reset reset_wrong] outputs away from MATCH_PIN, BLEED low, DONE low"
+        "[dict get $reset reset_wrong] resets left MATCH off MATCH_PIN or BLEED or DONE high"
 
     set defaults [logic::model_defaults [read_file $::model_va]]
     foreach case $::cases {

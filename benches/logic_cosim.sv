@@ -10,6 +10,9 @@ module logic_cosim (
     output logic [4:0] outputs
 );
 
+    // the bench looks for this line to know that Icarus ran
+    initial $display("logic_cosim: match_search running");
+
     match_search dut (
         .CLK       (inputs[7]),
         .BGOOD     (inputs[6]),

@@ -1267,3 +1267,70 @@ VSTORE at -14 dBm (V)                  1.018/1.114      0.993/1.137      0.975/1
 Every binding row of these benches is met. The stretch row at 2.45 GHz
 (33 uW for a lossless bank) is missed at tt and slow_cold. ``rf_clamp`` and
 ``main`` were not run on the extracted core here.
+
+6. Match-trim search logic
+==========================
+
+6.1 PGOOD hysteresis inverted in the model
+------------------------------------------
+
+In the first logic bench run PGOOD rose at 1.037 V and fell at 1.035 V
+while a poor code was tried on 1 nF with no load. The model's detector
+state chose the falling threshold while PGOOD was low and the rising one
+while it was high, so the model rose at 0.946 V and fell at 1.1 V. The
+state now selects the rising threshold while low and the falling threshold
+while high.
+
+6.2 Store started from the operating point
+------------------------------------------
+
+The first cases started from ngspice's operating point, which settled the
+store at 0.57 V under bank code 0, because the tied MATCH_PIN inputs read
+unknown at that level and MATCH followed them. Each case now starts the
+store at 1.19 V with ``uic``. The model's detector state then starts low
+and PGOOD rises within 1 us, before bias-good is released at 3 us.
+
+6.3 Flag sitting between the bridge thresholds
+----------------------------------------------
+
+On 1 uF the model's CLAMPING moves from high to low over about 100 us,
+since it follows MCL's current and the store moves by microvolts a cycle.
+With the ADC bridge's low and high input levels at 0.48 and 0.72 V the
+flag read unknown for that time, the synchronisers passed the unknown on,
+every count saturated and the search had not ended after 4 ms. The bridge
+now switches at a single level of 0.6 V, as the first flip-flop of a
+synchroniser resolves its input to one level.
+
+6.4 Trials that drop PGOOD under a load
+---------------------------------------
+
+In ``loaded_1n`` (1 nF, 240 kOhm on VOUT, about 5 uA of load at 1.2 V) the
+codes that give less current than the load pull the store from CLAMPING's
+fall at 1.161 V to 0.94 V, and PGOOD falls three times. The bleed takes
+about 130 mV in the 6.5 cycles after the flag falls, and the load takes
+about 5 mV a cycle for up to the best sum (about 20 cycles) before the
+early end returns MATCH to the best code. The search still ends on the
+best code through the PGOOD-fall rule, with DONE high and BLEED low. A
+fall that a code causes near the end of its count is seen after MATCH has
+returned to the best code, and is then charged to the next code in the
+sequence, which is skipped untried (bank code 7 in this case). Neither has
+been changed in the logic. Cutting the bleed in the clamp at a second
+level below the flag would bound the first part.
+
+6.5 Hold repair stopped by the clock uncertainty
+------------------------------------------------
+
+The first flow run stopped in clock-tree synthesis with RSZ-0060 after 128
+hold buffers, at -0.38 ns on the synchroniser flip-flops. The 0.5 ns clock
+uncertainty of the constraints applied to hold as well as setup. Hold now
+takes 0.05 ns, and the routed design holds 0.13 ns of hold slack at the
+fast corner.
+
+6.6 Flow CPU time
+-----------------
+
+The first complete flow run took 304 CPU-seconds, 187 of them in detailed
+routing and 78 in global routing, with the platform's routing tracks off
+the cells' grid. With tracks at 0.48 by 0.42 um on Metal1 to Metal5 and a
+global routing adjustment of 0.3, the same run takes 129 CPU-seconds and
+ends with no violation.

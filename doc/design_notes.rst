@@ -1324,7 +1324,7 @@ The first flow run stopped in clock-tree synthesis with RSZ-0060 after 128
 hold buffers, at -0.38 ns on the synchroniser flip-flops. The 0.5 ns clock
 uncertainty of the constraints applied to hold as well as setup. Hold now
 takes 0.05 ns, and the routed design holds 0.13 ns of hold slack at the
-fast corner.
+fast corner (flow bench).
 
 6.6 Flow CPU time
 -----------------

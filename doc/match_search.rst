@@ -129,3 +129,88 @@ BLEED is released within three cycles of PGOOD's fall. On 1 uF the same
 charge moves the store by 0.1 mV, and the bleed before the flag falls takes
 a few hundred cycles. The counters are sized as follows: BLEED_MAX 12 bits,
 the trial count 6 bits, the sum 8 bits.
+
+6. Verification
+===============
+
+The RTL is run in ngspice through d_cosim (Icarus) around the envelope
+model (``model/rivwake.va``), with ADC and DAC bridges of 5 ns edges, a
+1 MHz clock and bias-good released at 3 us. Every case starts the store at
+1.19 V. The model's rectifier defaults give no current at the clamp at
+-10 dBm, so the bench sets g_open to 168.5, which gives the best code about
+12 uA of excess at 1.2 V with no load, and r_bleed to 60 kOhm for the
+20 uA bleed. The bench computes each code's excess at the clamp level
+(1.2 V) from the model's own equations and accepts every code within 25 %
+of the best, or of the bleed where the best lies above it. Below 3 uA it
+also accepts MATCH_PIN. It then checks that DONE is high and BLEED low at
+the end of the run, and that PGOOD never falls in the cases without a load.
+
+The cases are listed in the following table, with MATCH_PIN at 3 in each.
+
+=========  =====  ===============  ==========  ======================================
+Case       Store  Input            VOUT load   Excess of codes 3, 4, 5 (uA)
+=========  =====  ===============  ==========  ======================================
+open_1n    1 nF   -10 dBm 2.45 GHz none        8.2, 12.3, 0.9
+open_1u    1 uF   -10 dBm 2.45 GHz none        8.2, 12.3, 0.9
+loaded_1n  1 nF   -10 dBm 2.45 GHz 240 kOhm    3.3, 7.3, -4.1
+strong_1n  1 nF   -9 dBm 2.40 GHz  none        12.0, 30.3, 26.1
+=========  =====  ===============  ==========  ======================================
+
+Codes 0, 1, 2, 6 and 7 give less than 0.2 uA of excess in the first three
+cases and never recover. In open_1n AUTO falls at 120 us, in the middle of
+the search, and rises again at 140 us. In strong_1n codes 4 and 5 hold the
+clamp against the bleed.
+
+A reset test in Icarus (``benches/logic_reset.sv``) powers up with every
+input unknown and no clock, then resets a running search 200 times with
+the clock stopped and the asynchronous inputs unknown. It counts output
+bits that are unknown and resets that leave MATCH off MATCH_PIN or BLEED
+or DONE high.
+
+The results of ``signoff sim signoff/rivwake.toml logic`` (RTL) are given
+in the following table.
+
+=========  ========  ========  ============  ==============  ===========
+Case       Ended on  Accepted  DONE, BLEED   Lowest VSTORE   PGOOD falls
+=========  ========  ========  ============  ==============  ===========
+open_1n    4         4         high, low     1.032 V         none
+open_1u    4         4         high, low     1.161 V         none
+loaded_1n  4         4         high, low     0.939 V         three
+strong_1n  4         4, 5      high, low     1.040 V         none
+=========  ========  ========  ============  ==============  ===========
+
+The reset test gives no unknown output bit and no wrong reset value.
+
+7. Implementation
+=================
+
+The RTL is taken through the kit's stock OpenROAD flow to detailed routing
+by ``benches/flow.tcl`` with ``flow/config.mk``, in ``build/flow``. The
+flow's ``make lvs`` fails as installed and is not run. The flow repairs the
+slow and fast corners together, and ``flow/timing.tcl`` then reads the
+worst setup and hold slack of each corner from the routed design with its
+extracted parasitics. The constraints are listed in the following table.
+
+=======================  ==============================================
+Constraint               Value
+=======================  ==============================================
+clock                    10 MHz, five times the fastest CLK
+clock uncertainty        0.5 ns setup, 0.05 ns hold
+input and output delay   20 % of the period
+derate                   0.95 early, 1.05 late
+repair margins           0.1 ns setup and hold
+=======================  ==============================================
+
+Synthesis gives 610 standard cells (8400 um2), and the routed block holds
+9134 um2 of cells at 39 % utilisation. The results of ``signoff sim
+signoff/rivwake.toml flow`` are given in the following table. The worst
+slack at both corners is on hold.
+
+=====================  ==========
+Figure                 Value
+=====================  ==========
+route violations       0
+slack, slow corner     0.384 ns
+slack, fast corner     0.130 ns
+setup slack, slow      58.7 ns
+=====================  ==========

@@ -73,7 +73,7 @@ $(MODEL): model/rivwake.va
 
 # The logic bench runs the RTL in ngspice around the model; the flow bench
 # takes it through the stock OpenROAD flow in build/flow.
-logic: model
+logic:
 	signoff sim $(CONFIG) logic --corner tt
 
 flow:

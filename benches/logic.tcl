@@ -12,12 +12,12 @@ foreach library {spice fit logic} {
 # ----------------------------------------------------------------------------
 
 set rtl      [file join $root rtl match_search.sv]
-set osdi     [file join $root build model rivwake.osdi]
 set model_va [file join $root model rivwake.va]
 set work     [file join $root build logic]
 if {[info exists env(SIGNOFF_DIR)]} {
     set work [file join $env(SIGNOFF_DIR) logic]
 }
+set osdi     [file join $work rivwake.osdi]
 
 set logic_high 1.2
 set edge       5e-9
@@ -239,12 +239,20 @@ proc run_case {image defaults case} {
 }
 
 proc logic_bench {} {
-    foreach path [list $::osdi $::model_va $::rtl] {
+    foreach path [list $::model_va $::rtl] {
         if {![file readable $path]} {
-            error "logic: missing '$path' (make model builds the model)"
+            error "logic: missing '$path'"
         }
     }
     file mkdir $::work
+
+    # the model is compiled here, so that the bench does not depend on a
+    # build of another tree
+    file delete -force $::osdi
+    if {[catch {exec openvaf $::model_va -o $::osdi 2>@1} message]
+            || ![file exists $::osdi]} {
+        error "logic: openvaf failed on $::model_va: $message"
+    }
     set image [file join $::work search.vvp]
     compile $image logic_cosim [list $::rtl [file join $::root benches logic_cosim.sv]]
 

@@ -1317,6 +1317,12 @@ sequence, which is skipped untried (bank code 7 in this case). Neither has
 been changed in the logic. Cutting the bleed in the clamp at a second
 level below the flag would bound the first part.
 
+The bench models the 20 uA bleed that the search is sized for. A copy of
+the bench with the model's default bleed of 24 kOhm (50 uA at 1.2 V) still
+ends on code 4 in ``open_1n`` and ``open_1u``, but in ``open_1n`` the store
+falls to 0.887 V with no load and PGOOD falls. The clamp's bleed must
+therefore stay near 20 uA for 1 nF stores.
+
 6.5 Hold repair stopped by the clock uncertainty
 ------------------------------------------------
 

@@ -26,19 +26,19 @@ set release    3e-6
 set settle     10e-6
 set vstart     1.19
 
-# The model's rectifier defaults are placeholders that give no current at
-# the clamp at -10 dBm. g_open is raised so that the best code holds about
-# 13 uA of excess at 1.2 V with no load, and r_bleed sets the 20 uA bleed
-# that the search is sized for.
-set plant {g_open 168.5 r_bleed 60e3}
+# The plant is the model with its defaults, the model bench's fit at tt,
+# and the 20 uA bleed that the search is sized for
+set plant {}
 
 # name, store, power (dBm), carrier (Hz), VOUT load, MATCH_PIN, run (s),
 # and the times at which AUTO falls and rises again, if it does
 set all_cases {
-    {open_1n   1e-9 -10 2.45e9  none 3  1.0e-3 {120e-6 140e-6}}
-    {open_1u   1e-6 -10 2.45e9  none 3  3.0e-3 {}}
-    {loaded_1n 1e-9 -10 2.45e9 240e3 3  1.0e-3 {}}
-    {strong_1n 1e-9  -9 2.40e9  none 3 10.0e-3 {}}
+    {open_1n   1e-9  -10 2.45e9  none 3  1.5e-3 {120e-6 140e-6}}
+    {open_1u   1e-6  -10 2.45e9  none 3  3.0e-3 {}}
+    {loaded_1n 1e-9  -10 2.45e9 100e3 3  4.0e-3 {}}
+    {strong_1n 1e-9 -9.3 2.40e9  none 3 12.0e-3 {}}
+    {poor_1n   1e-9  -10 2.45e9  none 0  1.5e-3 {}}
+    {poor_1u   1e-6  -10 2.45e9  none 0  3.0e-3 {}}
 }
 # LOGIC_CASES picks some cases by name while designing
 set cases $all_cases

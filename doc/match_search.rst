@@ -21,23 +21,33 @@ Each trial measures the rectifier's excess current at the clamp level. While
 the clamp holds the store, MCL sinks the excess of the rectifier's current
 over the load, ``Iex = Irect(code) - Iload``. The clamp's BLEED input
 switches a sink of about 20 uA onto VSTORE, and its CLAMPING flag is high
-while MCL sinks more than ``Iflag`` (about 1 uA). A trial switches to the
-code under test and asserts BLEED in the same cycle. The bleed first takes
-away the clamp's own excess until CLAMPING falls, which takes longer on a
-large store. Once the synchronised flag is seen low, BLEED stays asserted
-for EXTRA (4) more cycles and is then released, so the charge bled past the
-clamp's onset is about ``Ibleed * (EXTRA + 2.5) / fclk``, the 2.5 cycles
-being the synchroniser's latency and the flag's phase. Cycles are counted
-from the release until the synchronised flag rises again:
+while VSTORE lies above a level about 15 mV below the clamp's (a comparator
+on TAP_CLAMP against VREF). A flag taken from MCL's current would not serve:
+the clamp's edge booster turns MCL on whenever the store rises faster than
+about 2 mV/us, so on 1 nF such a flag reads high while the store is still
+well below the clamp level, and a trial started there loses PGOOD.
+
+A trial switches to the code under test and asserts BLEED in the same
+cycle. The bleed first takes away the clamp's own excess until CLAMPING
+falls, which takes longer on a large store. Once the synchronised flag is
+seen low, BLEED stays asserted for EXTRA (4) more cycles and is then
+released, so the charge bled past the flag's level is about
+``(Ibleed - Iex) * (EXTRA + 2.5) / fclk``, the 2.5 cycles being the
+synchroniser's latency and the flag's phase. Cycles are counted from the
+release until the synchronised flag rises again. Where the store recovers
+at ``Iex / C``, the count is
 
     ``count = (Ibleed - Iex) * (EXTRA + 2.5) / Iex + 2``
 
-which does not depend on the store capacitance. The lowest count marks the
-most excess current. With Ibleed = 20 uA and Iex = 13 uA the count is 4 per
-trial, so each code runs TRIALS (4) trials and their counts are summed. The
-flag's phase against CLK differs from trial to trial, which averages the
-quantisation. Codes whose excess differs by 25 % or more are ordered
-correctly. Closer codes can tie, and a tie keeps the incumbent.
+whatever the store capacitance. On a small store the booster holds the
+recovery near 2 mV/us, and the count then follows the depth of the dip,
+``(Ibleed - Iex) * (EXTRA + 2.5) / (fclk * C)``, which still falls as the
+excess grows. The lowest count marks the most excess current. With
+Ibleed = 20 uA and Iex = 13 uA the count is 4 per trial, so each code runs
+TRIALS (4) trials and their counts are summed. The flag's phase against CLK
+differs from trial to trial, which averages the quantisation. Codes whose
+excess differs by 25 % or more are ordered correctly. Closer codes can tie,
+and a tie keeps the incumbent.
 
 The search works while the excess lies between about 3 uA and the bleed
 current. Above the bleed CLAMPING does not fall, below it the count

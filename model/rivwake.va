@@ -17,61 +17,64 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
     // ------------------------------------------------------------------------
     // Operating point
     // ------------------------------------------------------------------------
-    parameter real    pin_dbm = -10;
-    parameter real    freq    = 2.45e9 from (0:inf);
-    parameter integer trim    = 8      from [0:15];
+    parameter real    pin_dbm     = -10;
+    parameter real    freq        = 2.45e9    from (0:inf);
+    parameter integer trim        = 8         from [0:15];
+
+    // Defaults are the model bench's fit at tt; the bench sets every fitted
+    // parameter at its own corner.
 
     // ------------------------------------------------------------------------
     // L-match and bank
     // ------------------------------------------------------------------------
-    parameter real l_match  = 35.3e-9 from (0:inf);
-    parameter real c_fixed  = 90e-15  from (0:inf);
-    parameter real c_unit   = 8e-15   from [0:inf);
-    parameter real q_load   = 6       from (0:inf);
-    parameter real v_switch = 0.45;
-    parameter real w_switch = 0.03    from (0:inf);
+    parameter real    l_match     = 35.3e-9   from (0:inf);
+    parameter real    c_fixed     = 107.3e-15 from (0:inf);
+    parameter real    c_unit      = 3.76e-15  from [0:inf);
+    parameter real    q_load      = 4.41      from (0:inf);
+    parameter real    v_switch    = 0.62;
+    parameter real    w_switch    = 0.03      from (0:inf);
 
     // ------------------------------------------------------------------------
     // Rectifier, a source whose open voltage and resistance follow the power,
     // less the reverse leakage of its devices
     // ------------------------------------------------------------------------
-    parameter real g_open  = 120     from (0:inf);
-    parameter real v_loss  = 0.3;
-    parameter real r_ref   = 25e3    from (0:inf);
-    parameter real p_ref   = 30e-6   from (0:inf);
-    parameter real r_power = 0.5;
-    parameter real v_knee  = 0.02    from (0:inf);
-    parameter real g_leak  = 0       from [0:inf);
+    parameter real    g_open      = 285.2     from (0:inf);
+    parameter real    v_loss      = 0.176;
+    parameter real    r_ref       = 238.5e3   from (0:inf);
+    parameter real    p_ref       = 30e-6     from (0:inf);
+    parameter real    r_power     = 0.905;
+    parameter real    v_knee      = 0.02      from (0:inf);
+    parameter real    g_leak      = 2.27e-6   from [0:inf);
 
     // ------------------------------------------------------------------------
     // Quiescent current, clamp, detector and switch
     // ------------------------------------------------------------------------
-    parameter real g_active = 12e-9  from [0:inf);
-    parameter real i_active = 200e-9 from [0:inf);
-    parameter real g_pd     = 12e-9  from [0:inf);
-    parameter real i_pd     = 40e-9  from [0:inf);
+    parameter real    g_active    = 84.7e-9   from [0:inf);
+    parameter real    i_active    = 103.6e-9  from [0:inf);
+    parameter real    g_pd        = 15.0e-9   from [0:inf);
+    parameter real    i_pd        = 6.1e-9    from [0:inf);
 
-    parameter real clamp_ratio = 1.091 from (0:inf);
-    parameter real w_clamp     = 0.01  from (0:inf);
-    parameter real g_clamp     = 5e-3  from (0:inf);
+    parameter real    clamp_ratio = 1.113     from (0:inf);
+    parameter real    w_clamp     = 2.68e-3   from (0:inf);
+    parameter real    g_clamp     = 11.7e-3   from (0:inf);
 
-    parameter real v_rise_mid = 1.10   from (0:inf);
-    parameter real v_step     = 0.0213;
-    parameter real fall_ratio = 0.86   from (0:1);
-    parameter real w_detect   = 1e-3   from (0:inf);
-    parameter real tau_detect = 1e-6   from (0:inf);
+    parameter real    v_rise_mid  = 1.099     from (0:inf);
+    parameter real    v_step      = 22.5e-3;
+    parameter real    fall_ratio  = 0.855     from (0:1);
+    parameter real    w_detect    = 1e-3      from (0:inf);
+    parameter real    tau_detect  = 1e-6      from (0:inf);
 
-    parameter real c_core      = 5e-12 from [0:inf);
-    parameter real i_edge      = 10e-6 from [0:inf);
-    parameter real s_edge      = 2     from (0:inf);
-    parameter real w_edge      = 0.06  from (0:inf);
-    parameter real tau_edge    = 0.2e-6 from (0:inf);
-    parameter real v_awake     = 0.8;
+    parameter real    c_core      = 20e-12    from [0:inf);
+    parameter real    i_edge      = 146e-6    from [0:inf);
+    parameter real    s_edge      = 2.05      from (0:inf);
+    parameter real    w_edge      = 0.041     from (0:inf);
+    parameter real    tau_edge    = 0.2e-6    from (0:inf);
+    parameter real    v_awake     = 0.8;
 
-    parameter real r_on    = 1.2e3  from (0:inf);
-    parameter real r_off   = 1e12   from (0:inf);
-    parameter real r_bleed = 24e3   from (0:inf);
-    parameter real i_flag  = 1e-6   from (0:inf);
+    parameter real    r_on        = 1.22e3    from (0:inf);
+    parameter real    r_off       = 1e12      from (0:inf);
+    parameter real    r_bleed     = 60e3      from (0:inf);
+    parameter real    dv_flag     = 15e-3     from [0:inf);
 
     real code, f_res, detune, p_in, v_open, r_out, i_rect;
     real i_quiet, powered_down, v_rise, v_fall, v_clamp, i_clamp;
@@ -139,6 +142,6 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
         I(vstore, vss)  <+ bleeding * V(vstore, vss) / r_bleed;
         I(vstore, vout) <+ V(vstore, vout) * (closed / r_on + 1 / r_off);
         V(pgood, vss)    <+ V(vstore, vss) * closed;
-        V(clamping, vss) <+ V(vstore, vss) * over(i_clamp - i_flag, 0.2 * i_flag);
+        V(clamping, vss) <+ V(vstore, vss) * over(V(vstore, vss) - v_clamp + dv_flag, 1e-3);
     end
 endmodule

@@ -20,7 +20,7 @@ proc logic::model_defaults {text} {
         }
         dict set defaults $name $value
     }
-    foreach name {c_fixed c_unit q_load g_open v_loss r_ref r_power v_switch
+    foreach name {c_fixed c_unit q_load g_open v_loss r_ref r_power v_switch g_leak
                   g_active i_active clamp_ratio v_rise_mid v_step trim r_on r_bleed} {
         if {![dict exists $defaults $name]} {
             error "logic: the model text sets no default for $name"

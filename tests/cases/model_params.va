@@ -7,6 +7,7 @@ module plant(a);
     parameter real    r_ref       = 25e3;
     parameter real    r_power     = 0.5;
     parameter real    v_switch    = 0.45;
+    parameter real    g_leak      = 0;
     parameter real    g_active    = 12e-9;
     parameter real    i_active    = 200e-9;
     parameter real    clamp_ratio = 1.091;

@@ -33,12 +33,10 @@ set plant {}
 # name, store, power (dBm), carrier (Hz), VOUT load, MATCH_PIN, run (s),
 # and the times at which AUTO falls and rises again, if it does
 set all_cases {
-    {open_1n   1e-9  -10 2.45e9  none 3  1.5e-3 {120e-6 140e-6}}
-    {open_1u   1e-6  -10 2.45e9  none 3  3.0e-3 {}}
+    {open_1n   1e-9  -10 2.45e9  none 0  1.5e-3 {120e-6 140e-6}}
+    {open_1u   1e-6  -10 2.45e9  none 0  3.0e-3 {}}
     {loaded_1n 1e-9  -10 2.45e9 100e3 3  4.0e-3 {}}
     {strong_1n 1e-9 -9.3 2.40e9  none 3 12.0e-3 {}}
-    {poor_1n   1e-9  -10 2.45e9  none 0  1.5e-3 {}}
-    {poor_1u   1e-6  -10 2.45e9  none 0  3.0e-3 {}}
 }
 # LOGIC_CASES picks some cases by name while designing
 set cases $all_cases

@@ -35,6 +35,16 @@ proc front_current {header base name settings} {
     spice::figure [ladder_run front $header $name $run] inet
 }
 
+# The match search's short runs at 27 C, kept so that the code sweep at a
+# corner of 27 C reuses them
+set searched [dict create]
+rename match_current search_current
+proc match_current {header base code} {
+    set current [search_current $header $base $code]
+    dict set ::searched [list $header $code] $current
+    return $current
+}
+
 # Rectified current of every code at 2.45 GHz and of the neighbours of the
 # best code at the band edges, at the corner's temperature
 proc code_points {header base best} {
@@ -51,8 +61,12 @@ proc code_points {header base best} {
     foreach point $points {
         lassign $point code freq
         set name [format "code_%d_%04.0f" $code [expr {$freq / 1e6}]]
-        set current [front_current $header $base $name [dict create match $code \
-            pin_dbm -10 freq $freq vstart $::search_level tstop $::search_time]]
+        if {$freq == 2.45e9 && [dict exists $::searched [list $header $code]]} {
+            set current [dict get $::searched [list $header $code]]
+        } else {
+            set current [front_current $header $base $name [dict create match $code \
+                pin_dbm -10 freq $freq vstart $::search_level tstop $::search_time]]
+        }
         lappend data [dict create code $code vstore $::search_level pin_dbm -10 \
             freq $freq current $current short 1]
     }

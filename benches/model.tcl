@@ -16,10 +16,10 @@ set low_points   {{0 0.3} {0 0.6} {best 0.6}}
 set weak_dbm     -14
 set weak_levels  {0.9 1.1}
 set quiet_levels {1.0 1.15}
-set clamp_steps  {-0.02 -0.01 0.0 0.01 0.02 0.04}
+set clamp_steps  {-0.02 -0.01 0.0 0.01 0.02 0.04 0.06 0.08}
 set check_codes  {0 8 15}
 set fit_codes    {0 15}
-set edge_slopes  {0.5 1.5 2 2.5 3 10}
+set edge_slopes  {0.5 1.5 2 2.5 3 5 7 10}
 set edge_levels  {0.85 1.03}
 set cold_store   1e-9
 set cold_stop    4e-3
@@ -245,11 +245,13 @@ proc model_card {name params} {
     return $line
 }
 
+# The booster's steep onset stalls the trapezoidal rule on a fast cold
+# start, so the model runs with gear as the transistor benches do
 proc model_head {title} {
     if {![file readable $::osdi]} {
         error "model: no compiled model '$::osdi' (make model)"
     }
-    list "* rivwake envelope model, $title"
+    list "* rivwake envelope model, $title" ".option method=gear"
 }
 
 # Cold start from 0 V on 1 nF, then VOUT into its load once PGOOD is up

@@ -137,3 +137,38 @@ one under which the store recovers fastest from a bleed of the clamp. Its
 design, pins and sequence are given in ``doc/match_search.rst``.
 
 @@LOGIC@@
+
+8. Envelope model
+=================
+
+``model/rivwake.va`` is a Verilog-A module without events, compiled with
+OpenVAF (``make model``). Its pins are those of the macro, less the RF port,
+whose available power and frequency are parameters. It reads as follows:
+
+- The bank's switches close once their gates, the static MATCH pins, pass
+  ``v_switch``, so the bank is open during a cold start. The shunt
+  capacitance ``c_fixed + code * c_unit`` tunes the L-match against
+  ``l_match``, and the power into the rectifier is the available power over
+  ``1 + (q_load * (f / f0 - f0 / f))^2``.
+- The rectifier is a source whose open voltage ``g_open * sqrt(P) - v_loss``
+  and resistance ``r_ref * (p_ref / P)^r_power`` follow that power, less a
+  reverse conduction ``g_leak * sqrt(P / p_ref) * VSTORE``.
+- The core draws a line in VSTORE in each PD state, a clamp current
+  ``g_clamp * w_clamp * ln(1 + exp((VSTORE - clamp_ratio * Vrise) / w_clamp))``,
+  ``c_core`` on the rail, and the edge booster's ``i_edge`` once the store
+  rises faster than ``s_edge``.
+- PGOOD is a continuous state that selects its own threshold: the rise
+  ``v_rise_mid + v_step * (TRIM - 8)`` and the fall ``fall_ratio`` times
+  the rise. The switch is ``r_on`` while PGOOD is high and PD low.
+- BLEED switches ``r_bleed`` onto VSTORE, and CLAMPING is high above a level
+  ``dv_flag`` below the clamp's.
+
+The ``model`` bench fits every parameter at the corner it runs at, from
+transistor runs of that corner that it makes itself: the held points of its
+own VOUT reference, every bank code in short front-end runs at 2.45 GHz and
+the best code's neighbours at 2.40 and 2.50 GHz, the open bank at 0.3 and
+0.6 V, the best code at -14 dBm, the core's quiescent and clamp currents at
+held levels, the core on VSTORE ramps of 0.5 to 10 mV/us for the booster,
+and the rising thresholds at codes 0 and 15. The defaults in the file are
+the fit at tt. The fit of the rectifier between -14 and -10 dBm is known
+within about 10 % (``tests/fit.test``).

@@ -1368,3 +1368,19 @@ routing and 78 in global routing, with the platform's routing tracks off
 the cells' grid. With tracks at 0.48 by 0.42 um on Metal1 to Metal5 and a
 global routing adjustment of 0.3, the same run takes 129 CPU-seconds and
 ends with no violation.
+
+7.7 Clamping flag fed by the edge booster
+-----------------------------------------
+
+With the model fitted at tt as the plant, the edge booster fitted from the
+core's ramps (146 uA above 2.05 mV/us) and CLAMPING taken from MCL's
+current, open_1n lost PGOOD: the store on 1 nF rose from a trial at about
+12 mV/us, the booster turned MCL on at 0.94 V, CLAMPING rose there, and
+the next trial bled the store from 0.95 V to 0.93 V (``logic`` bench, RTL
+with the model). A flag on MCL's current cannot tell the booster's sink
+from the clamp's, so CLAMPING is now a level on TAP_CLAMP about 15 mV
+below the clamp's level, in the model (``dv_flag``) and in the clamp. The
+same case then ends on the best code with the store at 1.145 V or more.
+On 1 nF the booster still holds each recovery near 2 mV/us, so the count
+follows the depth of the bleed's dip rather than the recovery rate, and
+the ranking of the codes is kept.

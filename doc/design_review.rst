@@ -296,3 +296,107 @@ fix now in the design and the bench or run that covers it.
      - ``rf_vout``, ``rf_low`` and ``rf_clamp`` log the limit point's net
        current; ``tests/bracket.test`` (figure never on the passing side,
        outward steps, a level out of reach gives no figure).
+
+2. Match-trim search logic
+==========================
+
+The search logic's plan (``doc/match_search.rst``) was reviewed in the same
+way before the RTL was written, against the specification and the plan's
+sections on the clamp and the logic. The table gives each failing case, its
+severity, the fix and the case of the ``logic`` bench (RTL in ngspice
+through d_cosim around the envelope model fitted at tt) that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A code whose current is below the load drops PGOOD while the logic
+       waits for CLAMPING, and the restart tries it again, so VOUT pulses
+       and DONE never rises.
+     - high
+     - Trials start only while CLAMPING is high under the best code. A
+       PGOOD fall marks the code under trial as lost, the search resumes
+       with the next code and ends after three falls.
+     - ``logic`` loaded_1n (rated 100 kOhm load on 1 nF, codes 0, 1, 6
+       and 7 below the load, ends on code 3, store never below 1.075 V).
+   * - L2
+     - A trial on 1 nF bleeds 147 to 245 mV once the synchroniser's latency
+       is counted, so a poor code loses PGOOD and VOUT.
+     - high
+     - A 20 uA bleed for EXTRA plus 2.5 cycles, an early end at the best
+       sum, MATCH_PIN tried first, BLEED released within three cycles of
+       PGOOD's fall.
+     - ``logic`` open_1n and loaded_1n (lowest store 1.145 and 1.075 V,
+       PGOOD never falls); design note 7.4 for a 50 uA bleed.
+   * - L3
+     - A BLEED_MAX time-out ends the search on a weaker code that had
+       replaced MATCH_PIN.
+     - high
+     - A code that holds the clamp against the bleed gets a sum of zero and
+       the search goes on; a tie keeps the incumbent.
+     - ``logic`` strong_1n (codes 4 and 5 hold the clamp at -9.3 dBm and
+       2.40 GHz, the search ends on code 4).
+   * - L4
+     - A single count spreads by more than 20 %, so a worse code can win
+       and a testbench cannot judge the choice.
+     - high
+     - Four trials summed per code, a margin of one count plus an eighth,
+       and a stated resolution: codes 25 % apart are ordered, closer ones
+       are accepted either way.
+     - ``logic`` open_1n and open_1u (from MATCH_PIN 0, whose excess is
+       61 % of the best, to codes 3 and 2); ``tests/logic.test`` (the rule,
+       with values in both orders).
+   * - L5
+     - AUTO and the release of BGOOD are not synchronised, which can leave
+       BLEED high or the state machine in an illegal state.
+     - high
+     - Two-flop synchronisers with reset values, reset asserted at once and
+       released through two flip-flops, MATCH equal to MATCH_PIN in reset.
+     - ``logic`` reset test in Icarus (no unknown output after power-up
+       without a clock or after 200 resets of a running search); open_1n
+       (AUTO low from 120 to 140 us).
+   * - L6
+     - No code is measured at the rated load or on 1 uF, because every trial
+       times out while the store is still rising.
+     - medium
+     - The logic waits under MATCH_PIN for CLAMPING with no time-out, and
+       the working range (3 uA to the bleed current) is stated.
+     - ``logic`` open_1u and loaded_1n.
+   * - L7
+     - The count depends on the flag's hysteresis and lag on 1 uF, and on the
+       load's slope on 1 nF.
+     - medium
+     - CLAMPING is a level comparator on TAP_CLAMP about 15 mV below the
+       clamp level, not MCL's current, which the edge booster also drives
+       on any rise above 2 mV/us (design note 7.7). The model carries the
+       same flag.
+     - ``flag`` bench (level and delays); ``logic`` open_1n against
+       open_1u (the same ranking on both stores).
+   * - L8
+     - Codes tried from 0 to 7 with ties going to the lower code move the
+       search off MATCH_PIN on noise.
+     - medium
+     - MATCH_PIN first, then upwards with wrap, the incumbent kept unless
+       beaten by the margin.
+     - ``logic`` every case; strong_1n (codes 4 and 5 tie at zero, code 4
+       is kept).
+   * - L9
+     - A restart keeps a stale best sum and best code, which blocks a new
+       pass.
+     - medium
+     - Best sum and best code are set afresh at every start, and AUTO low
+       clears the search.
+     - ``logic`` open_1n (the pass restarted by AUTO ends on code 3).
+   * - L10
+     - The count formula, CLAMPING, the clock range, the supply and the
+       start on AUTO were not stated.
+     - low
+     - ``doc/match_search.rst`` states them, and the search starts on the
+       levels of PGOOD and AUTO.
+     - ``doc/match_search.rst`` sections 1 to 5.

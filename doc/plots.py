@@ -39,9 +39,9 @@ def read_values(spec):
     values = []
     with open(path, newline="") as handle:
         for row in csv.DictReader(handle):
-            corner, *settings = row["where"].split()
-            values.append((row["row"], corner, dict(s.split("=", 1) for s in settings),
-                           float(row["value"])))
+            corner, *words = row["where"].split()
+            settings = dict(word.split("=", 1) for word in words if "=" in word)
+            values.append((row["row"], corner, settings, float(row["value"])))
     return values
 
 

@@ -36,7 +36,7 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
 
     // ------------------------------------------------------------------------
     // Rectifier, a source whose open voltage and resistance follow the power,
-    // less the reverse leakage of its devices
+    // less the reverse conduction that the RF swing drives through its devices
     // ------------------------------------------------------------------------
     parameter real    g_open      = 285.2     from (0:inf);
     parameter real    v_loss      = 0.176;
@@ -101,7 +101,7 @@ module rivwake_env(vstore, vout, pgood, clamping, pd, match0, match1, match2,
         v_open = g_open * sqrt(p_in) - v_loss;
         r_out  = r_ref * pow(p_ref / p_in, r_power);
         i_rect = v_knee / r_out * ln(1 + exp((v_open - V(vstore, vss)) / v_knee))
-               - g_leak * V(vstore, vss);
+               - g_leak * sqrt(p_in / p_ref) * V(vstore, vss);
 
         // divider, reference, comparator and clamp amplifier
         powered_down = over(V(pd, vss) - 0.5, 0.05);

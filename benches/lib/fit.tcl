@@ -166,7 +166,7 @@ proc fit::rectifier_current {params point} {
     set r_out  [expr {$r_ref * pow($p_ref / $p_in, $r_power)}]
     set x [expr {($v_open - $vstore) / $v_knee}]
     set soft [expr {$x > 30 ? $x : log(1 + exp($x))}]
-    expr {$v_knee / $r_out * $soft - $g_leak * $vstore}
+    expr {$v_knee / $r_out * $soft - $g_leak * sqrt($p_in / $p_ref) * $vstore}
 }
 
 # Relative misfit over the points; short search runs carry their own scale

@@ -114,7 +114,7 @@ def figure(title, xlabel, ylabel):
 
 
 def plot_power(curves, values, path):
-    plt, fig, axes = figure("Levels against input power (1 nF, 2.45 GHz, Q = 10)",
+    plt, fig, axes = figure("Levels against input power (1 nF, coil Q = 10)",
                             "Input power (dBm)", "Level (V)")
     for corner in CORNERS:
         colour = COLOURS[corner]
@@ -130,8 +130,9 @@ def plot_power(curves, values, path):
                       color=COLOURS[corner], markerfacecolor="none")
     axes.axhline(1.0, color="grey", linewidth=0.8)
     axes.legend(fontsize=6, ncol=2)
-    fig.text(0.01, 0.01, "lines: envelope model; markers: extracted transistors, 2.40 and 2.50 GHz",
-             fontsize=6)
+    fig.subplots_adjust(bottom=0.2)
+    fig.text(0.01, 0.01, "lines: envelope model at 2.45 GHz; markers: extracted core at 2.40 "
+             "and 2.50 GHz (circles VOUT, squares VSTORE)", fontsize=6)
     fig.savefig(path)
     plt.close(fig)
 

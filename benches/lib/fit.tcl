@@ -169,7 +169,10 @@ proc fit::rectifier_current {params point} {
     expr {$v_knee / $r_out * $soft - $g_leak * sqrt($p_in / $p_ref) * $vstore}
 }
 
-# Relative misfit over the points; short search runs carry their own scale
+# Relative misfit over the points; short search runs carry their own scale.
+# The source's open voltage, resistance and leakage trade off over two
+# powers, so the resistance may only fall with power and the loss stays
+# within a diode drop or so, which keeps the fit physical below -14 dBm.
 proc fit::rectifier_cost {points values} {
     variable rectifier_names
     set params [dict create]
@@ -179,6 +182,7 @@ proc fit::rectifier_cost {points values} {
     dict with params {}
     if {$c_fixed <= 0 || $c_unit < 0 || $q_load <= 0 || $g_open <= 0 || $r_ref <= 0
             || $g_leak < 0 || $v_switch < 0.2 || $v_switch > 0.9
+            || $r_power < 0 || $r_power > 2.5 || $v_loss < -0.2 || $v_loss > 1.2
             || $short_scale <= 0.5 || $short_scale > 1.5} {
         return 1e30
     }
@@ -241,6 +245,8 @@ proc fit::rectifier {points best} {
         / log(pow($root_high / $root_low, 2))}]
     set r_ref [expr {[lindex $resistances 0] * pow($root_high * $root_high / $p_ref, $r_power)}]
     set c_tuned [expr {1.0 / (pow(2 * acos(-1) * 2.45e9, 2) * $l_match)}]
+    set r_power [expr {min(max($r_power, 0.05), 2.4)}]
+    set v_loss  [expr {min(max($v_loss, -0.15), 1.15)}]
 
     # several bank steps as starts, because the resonance has two sides
     set result ""

@@ -39,10 +39,12 @@ proc clampoff::deck {header netlist code {step 0.1u}} {
         ".include [file join $root spice detector.spice]" \
         ".include [file join $root spice clamp.spice]" \
         "xdet vstore trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp bgood 0 detector" \
-        "xclamp vstore vref tap_clamp ibclamp bgood 0 clamp" \
+        "xclamp vstore vref tap_clamp ibclamp bgood bleed clamping 0 clamp" \
         "xswitch vstore pd pgood vout 0 loadswitch" \
         "cvout vout 0 20p" \
-        "rpd pd 0 1k"
+        "rpd pd 0 1k" \
+        "rbleed bleed 0 1k" \
+        "xflagload clamping 0 cparasitic C=5f"
     foreach bit {0 1 2 3} {
         set rail [expr {($code >> $bit) & 1 ? "vstore" : "0"}]
         lappend lines "rtie$bit trim$bit $rail 1k"

@@ -10,7 +10,8 @@
 * ----------------------------------------------------------------------------
 xdet      vstore   trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp
 +         bgood    0        detector
-xclamp    vstore   vref     tap_clamp ibclamp bgood 0  clamp
+xclamp    vstore   vref     tap_clamp ibclamp bgood bleed clamping 0
++         clamp
 xswitch   vstore   pd       pgood    vout     0        loadswitch
 cvout     vout     0        20p
 
@@ -18,6 +19,8 @@ rtie0     trim0    0        1k
 rtie1     trim1    0        1k
 rtie2     trim2    0        1k
 rtie3     trim3    vstore   1k
+rtiebleed bleed    0        1k
+xflagload clamping 0        cparasitic  C=5f
 rtiepd    pd       0        1k
 
 cstore    vstore   0        1n

@@ -122,6 +122,7 @@ proc static_ties {run kind} {
             lappend lines [tie trim$bit [expr {($trim >> $bit) & 1}]]
         }
         lappend lines [tie pd $pd]
+        lappend lines [tie bleed 0] "xflagload clamping 0 cparasitic C=5f"
     }
     return $lines
 }
@@ -209,7 +210,8 @@ proc front_deck {header run} {
 proc rest_deck {header run} {
     dict with run {}
     set lines [deck_head $header "core, $title" $op_options]
-    lappend lines "xrest vstore vout pgood pd trim0 trim1 trim2 trim3 0 rivwake_core"
+    lappend lines "xrest vstore vout pgood pd trim0 trim1 trim2 trim3 bleed clamping\
+        0 rivwake_core"
     lappend lines {*}[static_ties $run rest]
     lappend lines {*}[load_lines $load]
     lappend lines "vhold vstore 0 dc $vstart"
@@ -232,7 +234,7 @@ proc chain_deck {header run} {
     set lines [deck_head $header "whole chain, $title" $op_options]
     lappend lines {*}[source_lines $pin_dbm $freq]
     lappend lines "xdut rfp rfn vstore vout pgood pd trim0 trim1 trim2 trim3\
-        match0 match1 match2 0 rivwake coil_q=$coil_q"
+        match0 match1 match2 bleed clamping 0 rivwake coil_q=$coil_q"
     lappend lines {*}[static_ties $run chain]
     lappend lines "cstore vstore 0 $cstore"
     lappend lines {*}[load_lines $load]

@@ -17,6 +17,8 @@ rtie1     trim1    0        1k
 rtie2     trim2    0        1k
 rtie3     trim3    vstore   1k
 rtiepd    pd       0        1k
+rtiebleed bleed    0        1k
+xflagload clamping 0        cparasitic  C=5f
 
 cstore    vstore   0        {cstore}
 
@@ -27,10 +29,13 @@ cstore    vstore   0        {cstore}
 * from VSTORE back to MCL (tap, VREF, supply and the edge capacitor) runs
 * through the OTA output, so one break covers them all. A dummy MCL with
 * its drain on a quiet copy of VSTORE keeps the OTA output loaded.
-xota      vstore   tap_clamp vref  gate_return ibclamp bgood 0  clamp_ota
+xota      vstore   tap_clamp vref  gate_return ibclamp bgood clamping 0
++         clamp_ota
 xmcl      vstore   gate_drive 0    0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xmcldummy quiet    gate_return 0   0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xcc       vstore   gate_return cap_cmim  w=5u l=5u
+xrbleed   vstore   bleedd   0     rppd  w=1u l=88u b=0 m=1
+xmbleed   bleedd   bleed    0     0     sg13_hv_nmos  w=4u l=0.45u ng=1
 xwgate    gate_return 0     cparasitic  C=5f
 xwdrain   vstore   0        cparasitic  C=10f
 

@@ -23,11 +23,12 @@ xwiren    RFNI     VSS      cparasitic  C=15f
 * ----------------------------------------------------------------------------
 * Core: detector, clamp and load switch on VSTORE
 * ----------------------------------------------------------------------------
-.subckt rivwake_core VSTORE VOUT PGOOD PD TRIM0 TRIM1 TRIM2 TRIM3 VSS
+.subckt rivwake_core VSTORE VOUT PGOOD PD TRIM0 TRIM1 TRIM2 TRIM3 BLEED CLAMPING
++ VSS
 
 xdet      VSTORE   TRIM0 TRIM1 TRIM2 TRIM3 PD PGOOD VREF TAP_CLAMP IBCLAMP
 +         BGOOD    VSS      detector
-xclamp    VSTORE   VREF     TAP_CLAMP IBCLAMP BGOOD VSS  clamp
+xclamp    VSTORE   VREF     TAP_CLAMP IBCLAMP BGOOD BLEED CLAMPING VSS  clamp
 xswitch   VSTORE   PD       PGOOD  VOUT  VSS  loadswitch
 
 * about 500 um of VSTORE rail
@@ -41,10 +42,11 @@ xwirevs   VSTORE   VSS      cparasitic  C=40f
 * The two parts meet only at VSTORE and VSS, so a bench that holds VSTORE
 * may run them as two decks.
 .subckt rivwake RFP RFN VSTORE VOUT PGOOD PD TRIM0 TRIM1 TRIM2 TRIM3
-+ MATCH0 MATCH1 MATCH2 VSS coil_q=0
++ MATCH0 MATCH1 MATCH2 BLEED CLAMPING VSS coil_q=0
 
 xrf       RFP      RFN      VSTORE MATCH0 MATCH1 MATCH2 VSS  rivwake_rf
 +         coil_q={coil_q}
-xcore     VSTORE   VOUT     PGOOD  PD  TRIM0 TRIM1 TRIM2 TRIM3 VSS  rivwake_core
+xcore     VSTORE   VOUT     PGOOD  PD  TRIM0 TRIM1 TRIM2 TRIM3 BLEED CLAMPING
++         VSS      rivwake_core
 
 .ends rivwake

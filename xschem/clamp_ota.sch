@@ -12,9 +12,14 @@ T {input stage, VREF filtered} 380 -520 0 0 0.3 0.3 {}
 T {output into MD} 960 -520 0 0 0.3 0.3 {}
 T {hold-down until bias-good} 1200 -520 0 0 0.3 0.3 {}
 T {edge booster} 1500 -520 0 0 0.3 0.3 {}
+T {clamping flag} 2260 -520 0 0 0.3 0.3 {}
 T {The pair is nMOS so that X can swing to within 0.1 V of VSTORE.
 A pMOS pair ties X to VREF plus one VSG, about 0.8 V, which
 left MD short of 12 uA at slow_cold.} 380 -480 0 0 0.2 0.2 {}
+T {A narrow MCL replica at minimum length tracks the IBCLAMP
+copies over corner and temperature, so the flag trips
+between about 0.8 and 1.6 uA of MCL. The pull-up only
+conducts while the replica pulls SENSE down.} 2260 -480 0 0 0.2 0.2 {}
 T {K rests at a diode voltage on half an IBCLAMP, so about one nA
 of edge current through CK lifts MKM above the MJU pull-up. The booster
 therefore also acts on cold-start ramps once bias-good is high.} 1500 -480 0 0 0.2 0.2 {}
@@ -24,7 +29,8 @@ C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=INN}
 C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=OUT}
 C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=IBCLAMP}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=BGOOD}
-C {devices/iopin.sym} -300 -60 0 0 {name=p7 lab=VSS}
+C {devices/iopin.sym} -300 -60 0 0 {name=p8 lab=CLAMPING}
+C {devices/iopin.sym} -300 -20 0 0 {name=p7 lab=VSS}
 N 0 -400 2200 -400 {lab=VSTORE}
 N 0 400 2200 400 {lab=VSS}
 C {devices/lab_pin.sym} 0 -400 0 0 {name=l1 sig_type=std_logic lab=VSTORE}
@@ -254,3 +260,50 @@ T {0.1 pF, raises the tail on a fast VSTORE rise} 370 -190 0 0 0.15 0.15 {}
 N 360 -400 360 -150 {lab=VSTORE}
 N 360 -90 360 -60 {lab=NB}
 N 360 -60 280 -60 {lab=NB}
+N 2200 -400 2700 -400 {lab=VSTORE}
+N 2200 400 2700 400 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MFU w=3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {SENSE pull-up, three IBCLAMP} 2330 -260 0 0 0.15 0.15 {}
+N 2320 -400 2320 -230 {lab=VSTORE}
+N 2320 -200 2350 -200 {lab=VSTORE}
+N 2350 -200 2350 -400 {lab=VSTORE}
+N 2280 -200 2280 -140 {lab=IBCLAMP}
+C {devices/lab_pin.sym} 2280 -140 0 0 {name=l20 sig_type=std_logic lab=IBCLAMP}
+N 2320 -170 2320 0 {lab=SENSE}
+N 2320 0 2320 170 {lab=SENSE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MFR w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MCL replica, about 1/300} 2330 250 0 0 0.15 0.15 {}
+N 2280 200 2220 200 {lab=OUT}
+C {devices/lab_pin.sym} 2220 200 0 0 {name=l21 sig_type=std_logic lab=OUT}
+N 2320 230 2320 400 {lab=VSS}
+N 2320 200 2350 200 {lab=VSS}
+N 2350 200 2350 400 {lab=VSS}
+C {devices/lab_wire.sym} 2320 0 3 0 {name=l22 sig_type=std_logic lab=SENSE}
+C {sg13g2_pr/cap_cpara.sym} 2400 60 0 0 {name=CWS model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 2410 40 0 0 0.15 0.15 {}
+N 2320 0 2400 0 {lab=SENSE}
+N 2400 0 2400 30 {lab=SENSE}
+N 2400 90 2400 400 {lab=VSS}
+N 2400 0 2480 0 {lab=SENSE}
+N 2480 -200 2480 0 {lab=SENSE}
+N 2480 0 2480 200 {lab=SENSE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=MFP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {weak, trips low so that
+the flag falls early} 2530 -260 0 0 0.15 0.15 {}
+N 2520 -400 2520 -230 {lab=VSTORE}
+N 2520 -200 2550 -200 {lab=VSTORE}
+N 2550 -200 2550 -400 {lab=VSTORE}
+N 2520 -170 2520 0 {lab=CLAMPING}
+N 2520 0 2520 170 {lab=CLAMPING}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MFN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hv, no leakage at fast_hot} 2530 250 0 0 0.15 0.15 {}
+N 2520 230 2520 400 {lab=VSS}
+N 2520 200 2550 200 {lab=VSS}
+N 2550 200 2550 400 {lab=VSS}
+N 2520 0 2600 0 {lab=CLAMPING}
+N 2600 0 2680 0 {lab=CLAMPING}
+C {devices/lab_pin.sym} 2680 0 0 1 {name=l23 sig_type=std_logic lab=CLAMPING}
+C {sg13g2_pr/cap_cpara.sym} 2600 60 0 0 {name=CWC model=cparasitic C=2f spiceprefix=X}
+T {wire estimate} 2610 40 0 0 0.15 0.15 {}
+N 2600 0 2600 30 {lab=CLAMPING}
+N 2600 90 2600 400 {lab=VSS}

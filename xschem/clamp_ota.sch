@@ -262,7 +262,7 @@ N 360 -90 360 -60 {lab=NB}
 N 360 -60 280 -60 {lab=NB}
 N 2200 -400 2700 -400 {lab=VSTORE}
 N 2200 400 2700 400 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MFU w=3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MFU w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {SENSE pull-up, three IBCLAMP} 2330 -260 0 0 0.15 0.15 {}
 N 2320 -400 2320 -230 {lab=VSTORE}
 N 2320 -200 2350 -200 {lab=VSTORE}
@@ -271,7 +271,7 @@ N 2280 -200 2280 -140 {lab=IBCLAMP}
 C {devices/lab_pin.sym} 2280 -140 0 0 {name=l20 sig_type=std_logic lab=IBCLAMP}
 N 2320 -170 2320 0 {lab=SENSE}
 N 2320 0 2320 170 {lab=SENSE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MFR w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MFR w=3.6u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {MCL replica, about 1/300} 2330 250 0 0 0.15 0.15 {}
 N 2280 200 2220 200 {lab=OUT}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l21 sig_type=std_logic lab=OUT}
@@ -295,8 +295,9 @@ N 2520 -200 2550 -200 {lab=VSTORE}
 N 2550 -200 2550 -400 {lab=VSTORE}
 N 2520 -170 2520 0 {lab=CLAMPING}
 N 2520 0 2520 170 {lab=CLAMPING}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MFN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {hv, no leakage at fast_hot} 2530 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MFN w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {lv for a low trip point, it only
+leaks while the flag is high} 2530 250 0 0 0.15 0.15 {}
 N 2520 230 2520 400 {lab=VSS}
 N 2520 200 2550 200 {lab=VSS}
 N 2550 200 2550 400 {lab=VSS}

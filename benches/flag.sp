@@ -58,7 +58,7 @@ rreq      req      bleed    1k
 
 .control
 save v(vstore) v(bgood) v(clamping) @n.xclamp.xmcl.nsg13_hv_nmos[ids]
-tran 0.1u 710u 0 50n
+tran 0.1u 720u 0 50n
 
 let tlast = time[length(time) - 1]
 let imcl = @n.xclamp.xmcl.nsg13_hv_nmos[ids]
@@ -76,8 +76,8 @@ let trial_rise = -1
 let mcl_fall = -1
 let mcl_rise = -1
 meas tran rest_flag find margin at=120u
-meas tran ramp_rise when margin=0 rise=1 from=120u to=300u
-meas tran ramp_fall when margin=0 fall=1 from=320u to=500u
+meas tran ramp_rise when margin=0 rise=LAST from=120u to=300u
+meas tran ramp_fall when margin=0 fall=LAST from=320u to=500u
 meas tran rise_i find imcl at=$&ramp_rise
 meas tran fall_i find imcl at=$&ramp_fall
 
@@ -85,18 +85,18 @@ meas tran fall_i find imcl at=$&ramp_fall
 * Delays in one bleed trial
 * ----------------------------------------------------------------------------
 meas tran trial_sink avg imcl from=630u to=650u
-meas tran trial_fall when margin=0 fall=1 from=650u to=710u
-meas tran trial_rise when margin=0 rise=1 from=653u to=710u
-meas tran mcl_fall when imcl=$&fall_i fall=1 from=650u to=710u
-meas tran mcl_rise when imcl=$&rise_i rise=1 from=653u to=710u
-meas tran bgood_end find v(bgood) at=710u
+meas tran trial_fall when margin=0 fall=1 from=650u to=720u
+meas tran trial_rise when margin=0 rise=1 from=653u to=720u
+meas tran mcl_fall when imcl=$&fall_i fall=1 from=650u to=720u
+meas tran mcl_rise when imcl=$&rise_i rise=1 from=653u to=720u
+meas tran bgood_end find v(bgood) at=720u
 
 * no figure unless the run reached its end with the reference up, the flag
 * low at rest, the trial started from a clamp carrying the excess, and
 * every edge was found
 let found = ramp_rise gt 0 and ramp_fall gt 0 and trial_fall gt 0 and trial_rise gt 0
 let found = found and mcl_fall gt 0 and mcl_rise gt 0
-if tlast < 709u | bgood_end < 0.6 | rest_flag > -0.3
+if tlast < 719u | bgood_end < 0.6 | rest_flag > -0.3
   echo "flag: the run stopped at $&tlast s, BGOOD is low or the flag was high at rest"
 else
   if found = 0 | trial_sink < 2u

@@ -16,10 +16,10 @@ T {clamping flag} 2260 -520 0 0 0.3 0.3 {}
 T {The pair is nMOS so that X can swing to within 0.1 V of VSTORE.
 A pMOS pair ties X to VREF plus one VSG, about 0.8 V, which
 left MD short of 12 uA at slow_cold.} 380 -480 0 0 0.2 0.2 {}
-T {A narrow MCL replica at minimum length tracks the IBCLAMP
-copies over corner and temperature, so the flag trips
-between about 0.8 and 1.6 uA of MCL. The pull-up only
-conducts while the replica pulls SENSE down.} 2260 -480 0 0 0.2 0.2 {}
+T {The replica's narrow fingers at minimum length track the
+IBCLAMP copy over corner and temperature. The pull-up
+only conducts while the replica holds SENSE down, so the
+flag adds nothing at rest.} 2260 -480 0 0 0.2 0.2 {}
 T {K rests at a diode voltage on half an IBCLAMP, so about one nA
 of edge current through CK lifts MKM above the MJU pull-up. The booster
 therefore also acts on cold-start ramps once bias-good is high.} 1500 -480 0 0 0.2 0.2 {}
@@ -263,7 +263,7 @@ N 360 -60 280 -60 {lab=NB}
 N 2200 -400 2700 -400 {lab=VSTORE}
 N 2200 400 2700 400 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MFU w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {SENSE pull-up, three IBCLAMP} 2330 -260 0 0 0.15 0.15 {}
+T {SENSE pull-up, about ten IBCLAMP} 2330 -260 0 0 0.15 0.15 {}
 N 2320 -400 2320 -230 {lab=VSTORE}
 N 2320 -200 2350 -200 {lab=VSTORE}
 N 2350 -200 2350 -400 {lab=VSTORE}
@@ -272,7 +272,7 @@ C {devices/lab_pin.sym} 2280 -140 0 0 {name=l20 sig_type=std_logic lab=IBCLAMP}
 N 2320 -170 2320 0 {lab=SENSE}
 N 2320 0 2320 170 {lab=SENSE}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MFR w=3.6u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MCL replica, about 1/300} 2330 250 0 0 0.15 0.15 {}
+T {MCL replica, 0.3 um fingers} 2330 250 0 0 0.15 0.15 {}
 N 2280 200 2220 200 {lab=OUT}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l21 sig_type=std_logic lab=OUT}
 N 2320 230 2320 400 {lab=VSS}

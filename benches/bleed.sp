@@ -29,11 +29,15 @@ xflagload clamping 0        cparasitic  C=5f
 * The store is held at 1.2 V, where the clamp may already sink current at
 * slow_cold, so the bleed is read from its own switch and not from the
 * supply.
-vhold     vstore   0        pwl(0 0 20u 1.2)
+vhold     vstore   0        pwl(0 0 100u 1.2)
 vreq      req      0        pwl(0 0 500u 0 500.01u 1.2)
 rreq      req      bleed    1k
 
 .option abstol=1e-14
+
+* Integrate with backward Euler. Second-order gear stopped with 'timestep
+* too small' in the reference during the rise at tt.
+.option maxord=1
 
 .control
 save v(vstore) v(bgood) v(bleed) @n.xclamp.xmbleed.nsg13_hv_nmos[ids]

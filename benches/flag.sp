@@ -41,6 +41,11 @@ xrfeed    feed     vstore   0        rhigh w=0.5u l=169u b=0 m=1
 
 .ic v(pgood)=1.2 v(xswitch.gate)=0 v(bgood)=1.2 v(vout)=1.2
 
+* The flag's cascoded nodes need a guess, or the operating point at
+* slow_cold falls back to a transient one from 0 V
+.nodeset v(xclamp.xota.sense)=1.1 v(xclamp.xota.rc)=0.55 v(xclamp.xota.pu)=1.1
+.nodeset v(clamping)=0
+
 * ----------------------------------------------------------------------------
 * Bleed request
 * ----------------------------------------------------------------------------
@@ -68,14 +73,17 @@ let margin = v(clamping) - 0.5 * v(vstore)
 * Static thresholds on the slow ramp
 * ----------------------------------------------------------------------------
 * Every measure starts at a sentinel, because a failed one keeps its old
-* value.
+* value. The clamp hunts for some 100 us after it engages on the rising
+* ramp, so the rise is taken at the flag's last edge there, and only the
+* falling ramp, on which MCL's current falls smoothly, gives the threshold
+* that both delays are timed from.
 let ramp_rise = -1
 let ramp_fall = -1
 let trial_fall = -1
 let trial_rise = -1
 let mcl_fall = -1
 let mcl_rise = -1
-meas tran rest_flag find margin at=120u
+meas tran vstore_start find v(vstore) at=120u
 meas tran ramp_rise when margin=0 rise=LAST from=120u to=300u
 meas tran ramp_fall when margin=0 fall=LAST from=320u to=500u
 meas tran rise_i find imcl at=$&ramp_rise
@@ -88,16 +96,16 @@ meas tran trial_sink avg imcl from=630u to=650u
 meas tran trial_fall when margin=0 fall=1 from=650u to=720u
 meas tran trial_rise when margin=0 rise=1 from=653u to=720u
 meas tran mcl_fall when imcl=$&fall_i fall=1 from=650u to=720u
-meas tran mcl_rise when imcl=$&rise_i rise=1 from=653u to=720u
+meas tran mcl_rise when imcl=$&fall_i rise=1 from=653u to=720u
 meas tran bgood_end find v(bgood) at=720u
 
-* no figure unless the run reached its end with the reference up, the flag
-* low at rest, the trial started from a clamp carrying the excess, and
-* every edge was found
+* no figure unless the run reached its end with the reference up, the
+* operating point held the store, the trial started from a clamp carrying
+* the excess, and every edge was found
 let found = ramp_rise gt 0 and ramp_fall gt 0 and trial_fall gt 0 and trial_rise gt 0
 let found = found and mcl_fall gt 0 and mcl_rise gt 0
-if tlast < 719u | bgood_end < 0.6 | rest_flag > -0.3
-  echo "flag: the run stopped at $&tlast s, BGOOD is low or the flag was high at rest"
+if tlast < 719u | bgood_end < 0.6 | vstore_start < 1.0
+  echo "flag: the run stopped at $&tlast s, or BGOOD or the store is low"
 else
   if found = 0 | trial_sink < 2u
     echo "flag: an edge is missing or MCL carried $&trial_sink A before the trial"

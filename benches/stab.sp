@@ -152,6 +152,8 @@ lpin18    pin18    xdet.xcmp.nt 1e15
 .nodeset  v(pgood)=1.2             v(xdet.xcmp.o1)=1.2       v(xdet.xcmp.o2)=0
 .nodeset  v(xdet.xcmp.o2b)=1.2     v(xdet.xcmp.o2s)=0        v(xdet.xcmp.selr)=0
 .nodeset  v(xdet.xcmp.bgoodb)=0    v(xdet.xcmp.pdb)=1.2      v(xdet.xcmp.vin)=0.505
+.nodeset  v(xota.sense)=0.02       v(xota.rc)=0.01           v(xota.pu)=0.4
+.nodeset  v(clamping)=1.2
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]

@@ -262,17 +262,32 @@ N 360 -90 360 -60 {lab=NB}
 N 360 -60 280 -60 {lab=NB}
 N 2200 -400 2700 -400 {lab=VSTORE}
 N 2200 400 2700 400 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MFU w=8u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {SENSE pull-up, about ten IBCLAMP} 2330 -260 0 0 0.15 0.15 {}
-N 2320 -400 2320 -230 {lab=VSTORE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MFU w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {SENSE pull-up, five IBCLAMP} 2370 -340 0 0 0.15 0.15 {}
+N 2320 -400 2320 -330 {lab=VSTORE}
+N 2320 -300 2350 -300 {lab=VSTORE}
+N 2280 -300 2220 -300 {lab=IBCLAMP}
+C {devices/lab_pin.sym} 2220 -300 0 0 {name=l20 sig_type=std_logic lab=IBCLAMP}
+N 2320 -270 2320 -230 {lab=PU}
+C {devices/lab_wire.sym} 2320 -230 3 0 {name=l24 sig_type=std_logic lab=PU}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=MFC w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode, keeps SENSE off IBCLAMP} 2370 -230 0 0 0.15 0.15 {}
 N 2320 -200 2350 -200 {lab=VSTORE}
 N 2350 -200 2350 -400 {lab=VSTORE}
-N 2280 -200 2280 -140 {lab=IBCLAMP}
-C {devices/lab_pin.sym} 2280 -140 0 0 {name=l20 sig_type=std_logic lab=IBCLAMP}
+N 2280 -200 2220 -200 {lab=VSS}
+C {devices/lab_pin.sym} 2220 -200 0 0 {name=l25 sig_type=std_logic lab=VSS}
 N 2320 -170 2320 0 {lab=SENSE}
-N 2320 0 2320 170 {lab=SENSE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MFR w=3.6u l=0.45u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MCL replica, 0.3 um fingers} 2330 250 0 0 0.15 0.15 {}
+N 2320 0 2320 70 {lab=SENSE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=MRC w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode, keeps SENSE off the MCL gate} 2370 90 0 0 0.15 0.15 {}
+N 2280 100 2220 100 {lab=VSTORE}
+C {devices/lab_pin.sym} 2220 100 0 0 {name=l26 sig_type=std_logic lab=VSTORE}
+N 2320 100 2350 100 {lab=VSS}
+N 2350 100 2350 200 {lab=VSS}
+N 2320 130 2320 170 {lab=RC}
+C {devices/lab_wire.sym} 2320 170 3 0 {name=l27 sig_type=std_logic lab=RC}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MFR w=1.2u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MCL replica, 0.3 um fingers} 2370 220 0 0 0.15 0.15 {}
 N 2280 200 2220 200 {lab=OUT}
 C {devices/lab_pin.sym} 2220 200 0 0 {name=l21 sig_type=std_logic lab=OUT}
 N 2320 230 2320 400 {lab=VSS}

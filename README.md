@@ -35,9 +35,12 @@ The macro's pins are listed in the following table.
 | PD         | in        | power down, high active, static                               |
 | TRIM[3:0]  | in        | threshold trim, static, code 8 is mid-scale                   |
 | MATCH[2:0] | in        | shunt bank code, static                                       |
+| BLEED      | in        | bleed request, sinks about 50 uA from VSTORE while high       |
+| CLAMPING   | out       | high while the clamp sinks more than about 1 uA               |
 | VSS        |           | ground and substrate                                          |
 
-Static inputs are tied to VSTORE or VSS.
+Static inputs are tied to VSTORE or VSS. BLEED and CLAMPING serve the
+match-trim search logic, and BLEED is tied low where the logic is absent.
 
 ## 3. Results
 

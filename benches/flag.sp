@@ -29,22 +29,22 @@ cstore    vstore   0        1n
 * Rectifier stand-in, 500 kOhm of rhigh
 * ----------------------------------------------------------------------------
 * The run starts from the operating point with the store at the clamp level
-* and MCL carrying about 0.2 uA, since a clamp that engages with the feed
-* already above the flag's threshold passes it within microseconds. The
+* and then drops the feed until MCL carries almost nothing, since a clamp
+* that engages with the feed already above the flag's threshold passes it
+* within microseconds. The
 * source ramps to about 4 uA of excess and back over 200 us each way, slow
 * enough that the flag's edges give its static thresholds, and then gives
 * 4 uA again for one trial of the match search. A small excess is the slow
 * case for the flag's rise.
-vfeed     feed     0        pwl(0 2.0 80u 2.0 100u 1.4 120u 1.4 300u 3.2 320u 3.2
-+                               500u 1.4 520u 3.2)
+vfeed     feed     0        pwl(0 2.0 80u 2.0 100u 1.3 120u 1.3 300u 3.2 320u 3.2
++                               500u 1.3 520u 3.2)
 xrfeed    feed     vstore   0        rhigh w=0.5u l=169u b=0 m=1
 
 .ic v(pgood)=1.2 v(xswitch.gate)=0 v(bgood)=1.2 v(vout)=1.2
 
-* The flag's cascoded nodes need a guess, or the operating point at
+* The flag's cascoded nodes are set as well, or the operating point at
 * slow_cold falls back to a transient one from 0 V
-.nodeset v(xclamp.xota.sense)=1.1 v(xclamp.xota.rc)=0.55 v(xclamp.xota.pu)=1.1
-.nodeset v(clamping)=0
+.ic v(xclamp.xota.sense)=1.2 v(xclamp.xota.pu)=1.2 v(clamping)=0
 
 * ----------------------------------------------------------------------------
 * Bleed request

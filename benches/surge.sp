@@ -41,10 +41,9 @@ xrrect    rectp    vstore   0        rppd  w=2u l=77u b=0 m=1
 
 .ic v(pgood)=1.15 v(xswitch.gate)=0 v(bgood)=1.15 v(vout)=1.15
 
-* The clamping flag's cascoded nodes need a guess of the idle clamp, or the
-* operating point can fall back to a transient one from 0 V
-.nodeset  v(xclamp.xota.sense)=1.15 v(xclamp.xota.rc)=0.55 v(xclamp.xota.pu)=1.15
-.nodeset  v(clamping)=0
+* The clamping flag's cascoded nodes are set to the idle clamp as well, or
+* the operating point can fall back to a transient one from 0 V
+.ic v(xclamp.xota.sense)=1.15 v(xclamp.xota.pu)=1.15 v(clamping)=0
 
 * nA branches need a tighter current tolerance than the default 1 pA
 .option abstol=1e-14 rshunt=1e15 gmin=1e-15

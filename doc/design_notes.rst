@@ -997,6 +997,65 @@ row is missed, since the store stays above PGOOD's fall and below 1.3 V,
 but the store wastes current until the booster lets go. The booster has
 not been changed.
 
+3.26 Clamping flag kicked the clamp loop
+----------------------------------------
+
+The first flag with a wide replica (3.6 um in 12 fingers on MCL's gate)
+against an uncascoded pull-up of about 35 IBCLAMP made the clamp cycle at
+the flag's threshold. With a constant feed of 1 uA, which leaves MCL near
+0.7 uA, the ripple row read 7.647 mV at tt and gave no figure at slow_cold
+(11.5 mV peak to peak), against 0.144 mV before, and vstore_peak at
+slow_cold on 1 nF rose from 1.2970 to 1.3047 V (ripple and surge benches,
+schematic). Every edge of SENSE coupled through the replica's gate-drain
+capacitance into MCL's gate and through the pull-up's into IBCLAMP, which
+moved MCL back across the threshold.
+
+SENSE now sits between two cascodes, an hv nMOS with its gate on VSTORE
+above the replica and an lv pMOS with its gate on VSS below the pull-up,
+and the pull-up is five IBCLAMP (2 um by 1 um), which halves the threshold
+to about 0.46 uA at tt. The 1 uA feed then holds the flag steadily high and
+the ripple at tt reads 0.002 mV. The cascoded nodes have no unique cold
+operating point at slow_cold, so the benches that start from an operating
+point (surge, flag, stab) give them node sets.
+
+3.27 Clamping flag slower than 1 us
+-----------------------------------
+
+The flag bench times each edge from MCL's current crossing the threshold
+found on a slow falling ramp. The flag follows MCL's current, and MCL's
+current moves slowly through the threshold in both directions. During the
+bleed it falls by half in about 0.8 us at slow_cold, and when the clamp
+engages again at 4 uA of excess it stays within a factor of two above the
+threshold for several microseconds while the store still rises. Where the
+rising ramp's own last edge was used as the rise reference, the hunting of
+the engaging clamp put it at 1.43 uA against 0.65 uA on the falling ramp
+at tt and gave a negative delay, so both delays now use the falling ramp.
+
+The attempts are given in the following table (flag bench, schematic,
+delays in us as fall / rise). Attempts 1 to 4 timed the rise from the
+rising ramp's threshold.
+
+====  ================================================  ===========  ===========  ===========
+Try   Flag                                              tt           slow_cold    fast_hot
+====  ================================================  ===========  ===========  ===========
+1     0.3 um replica, 3 IBCLAMP pull-up, hv inverter    1.69 / 2.91  not run      not run
+2     1.2 um replica, pull-up 4 um by 1 um              0.97 / 0.94  2.20 / 0.48  not run
+3     3.6 um replica, pull-up 8 um by 0.5 um            1.17 / 0.07  2.91 / 0.24  not run
+4     as 3 with an lv inverter pull-down                0.67 / 0.01  1.42 / 1.37  0.18 / 0.20
+5     cascoded, five IBCLAMP (as drawn, note 3.26)      0.70 / 2.51  1.42 / 2.38  0.20 / 0.64
+====  ================================================  ===========  ===========  ===========
+
+Attempt 4 limit-cycled the clamp (3.26). In attempt 5 the pull-up is five
+IBCLAMP, and at slow_cold IBCLAMP falls from 0.65 nA to about 0.25 nA while
+the bleed takes the store from 1.17 to 1.05 V, so SENSE rises at a few
+tenths of a volt per microsecond. A larger pull-up raises the threshold,
+and a wider replica loads MCL's gate, which moved vstore_peak at slow_cold
+by 7.7 mV in attempt 4. The rows flag_fall_delay (slow_cold, 1.42 us) and
+flag_rise_delay (tt 2.51 us, slow_cold 2.38 us) stay open. A flag biased
+from a supply-independent current of tens of nA while the clamp conducts,
+or a rise timed from the clamp carrying half the excess, has not been
+tried.
+
 4. Load switch and wake
 =======================
 

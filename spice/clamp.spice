@@ -13,7 +13,7 @@ xmcl      VSTORE   GATE     VSS    VSS   sg13_hv_nmos  w=40u l=0.45u ng=8
 * lifts the gate with a fast VSTORE edge, about 37 fF
 xcc       VSTORE   GATE     cap_cmim  w=5u l=5u
 
-* bleed, 46 to 55 uA at 1.2 V over the corners; hv switch for no leakage
+* bleed sink, 50 uA at 1.2 V, hv switch so that it leaks only pA when off
 xrbleed   VSTORE   BLEEDD   VSS   rppd  w=1u l=88u b=0 m=1
 xmbleed   BLEEDD   BLEED    VSS    VSS   sg13_hv_nmos  w=4u l=0.45u ng=1
 

@@ -40,7 +40,10 @@ xrrect    rectp    vstore   0        rppd  w=1u l=270u b=0 m=1
 
 .control
 save v(vstore) v(pgood) v(bgood) v(vout)
-tran 0.1u 500u
+* A 50 ns maximum step: at the default 0.1 us the run at slow_cold stopped
+* with 'timestep too small' near 55 us as bias-good rose, and 50 ns and
+* 0.2 us read the same levels within 0.03 mV.
+tran 0.1u 500u 0 50n
 
 * A run stopped by ngspice keeps its vectors up to the stop, so figures are
 * printed only from a run that reached its end with PGOOD risen.

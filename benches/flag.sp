@@ -31,11 +31,10 @@ cstore    vstore   0        1n
 * The run starts from the operating point with the store at the clamp level
 * and then drops the feed until MCL carries almost nothing, since a clamp
 * that engages with the feed already above the flag's threshold passes it
-* within microseconds. The
-* source ramps to about 4 uA of excess and back over 200 us each way, slow
-* enough that the flag's edges give its static thresholds, and then gives
-* 4 uA again for one trial of the match search. A small excess is the slow
-* case for the flag's rise.
+* within microseconds. The source then ramps to about 4 uA of excess and
+* back over 200 us each way, slow enough that the flag's edges give its
+* static thresholds, and then gives 4 uA again for one trial of the match
+* search. A small excess is the slow case for the flag's rise.
 vfeed     feed     0        pwl(0 2.0 80u 2.0 100u 1.3 120u 1.3 300u 3.2 320u 3.2
 +                               500u 1.3 520u 3.2)
 xrfeed    feed     vstore   0        rhigh w=0.5u l=169u b=0 m=1

@@ -137,6 +137,20 @@ vguide18  guide18  0        dc 0.1541
 bpin18    guide18  pin18    i = exp(v(pinctl2)) * (v(guide18) - v(pin18))
 lpin18    pin18    xdet.xcmp.nt 1e15
 
+* The clamping flag's cascoded nodes, which flip once in the level search
+* and then do not converge cold at fast_hot, are pinned the same way
+vguide19  guide19  0        dc 0.01
+bpin19    guide19  pin19    i = exp(v(pinctl2)) * (v(guide19) - v(pin19))
+lpin19    pin19    xota.sense 1e15
+
+vguide20  guide20  0        dc 0.7
+bpin20    guide20  pin20    i = exp(v(pinctl2)) * (v(guide20) - v(pin20))
+lpin20    pin20    xota.pu  1e15
+
+vguide21  guide21  0        dc 0.01
+bpin21    guide21  pin21    i = exp(v(pinctl2)) * (v(guide21) - v(pin21))
+lpin21    pin21    xota.rc  1e15
+
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
 * ----------------------------------------------------------------------------
@@ -152,12 +166,10 @@ lpin18    pin18    xdet.xcmp.nt 1e15
 .nodeset  v(pgood)=1.2             v(xdet.xcmp.o1)=1.2       v(xdet.xcmp.o2)=0
 .nodeset  v(xdet.xcmp.o2b)=1.2     v(xdet.xcmp.o2s)=0        v(xdet.xcmp.selr)=0
 .nodeset  v(xdet.xcmp.bgoodb)=0    v(xdet.xcmp.pdb)=1.2      v(xdet.xcmp.vin)=0.505
-.nodeset  v(xota.sense)=0.02       v(xota.rc)=0.01           v(xota.pu)=0.4
-.nodeset  v(clamping)=1.2
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]
-set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt )
+set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.sense xota.pu xota.rc )
 
 * ----------------------------------------------------------------------------
 * Level search

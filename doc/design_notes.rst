@@ -1011,12 +1011,22 @@ capacitance into MCL's gate and through the pull-up's into IBCLAMP, which
 moved MCL back across the threshold.
 
 SENSE now sits between two cascodes, an hv nMOS with its gate on VSTORE
-above the replica and an lv pMOS with its gate on VSS below the pull-up,
+above the replica and an hv pMOS with its gate on VSS below the pull-up,
 and the pull-up is five IBCLAMP (2 um by 1 um), which halves the threshold
-to about 0.46 uA at tt. The 1 uA feed then holds the flag steadily high and
+to about 0.4 uA at tt. The 1 uA feed then holds the flag steadily high and
 the ripple at tt reads 0.002 mV. The cascoded nodes have no unique cold
 operating point at slow_cold, so the benches that start from an operating
-point (surge, flag, stab) give them node sets.
+point set them (surge and flag by .ic). The stability bench's level
+search passes the flag's flip, after which the operating point at the
+level did not converge cold at fast_hot and the runs at 100 nA gave no
+figure, so SENSE and both cascode nodes are pinned there like the
+comparator's bias cell.
+
+The first cascode and the inverter's pull-down were lv devices. Their
+gates sit at full VSTORE across the oxide at rest, and the gate current
+raised iq_pd at fast_hot from 58.7 to 59.4 nA (iq bench, schematic). Both
+are hv now, and iq_pd reads 58.7 nA again. The hv pull-down trips higher
+on SENSE, which slows the flag's fall (3.27).
 
 3.27 Clamping flag slower than 1 us
 -----------------------------------
@@ -1042,19 +1052,29 @@ Try   Flag                                              tt           slow_cold  
 2     1.2 um replica, pull-up 4 um by 1 um              0.97 / 0.94  2.20 / 0.48  not run
 3     3.6 um replica, pull-up 8 um by 0.5 um            1.17 / 0.07  2.91 / 0.24  not run
 4     as 3 with an lv inverter pull-down                0.67 / 0.01  1.42 / 1.37  0.18 / 0.20
-5     cascoded, five IBCLAMP (as drawn, note 3.26)      0.70 / 2.51  1.42 / 2.38  0.20 / 0.64
+5     cascoded, five IBCLAMP, lv inverter pull-down     0.70 / 2.51  1.42 / 2.38  0.20 / 0.64
+6     as 5 with hv cascode and pull-down (as drawn)     0.93 / 1.14  2.02 / 1.69  0.27 / 0.48
 ====  ================================================  ===========  ===========  ===========
 
-Attempt 4 limit-cycled the clamp (3.26). In attempt 5 the pull-up is five
-IBCLAMP, and at slow_cold IBCLAMP falls from 0.65 nA to about 0.25 nA while
-the bleed takes the store from 1.17 to 1.05 V, so SENSE rises at a few
-tenths of a volt per microsecond. A larger pull-up raises the threshold,
+Attempt 4 limit-cycled the clamp and attempt 5 raised iq_pd (3.26). In
+attempts 5 and 6 the pull-up is five IBCLAMP, and at slow_cold IBCLAMP
+falls from 0.65 nA to about 0.25 nA while the bleed takes the store from
+1.17 to 1.05 V, so SENSE rises at a few tenths of a volt per microsecond. A larger pull-up raises the threshold,
 and a wider replica loads MCL's gate, which moved vstore_peak at slow_cold
-by 7.7 mV in attempt 4. The rows flag_fall_delay (slow_cold, 1.42 us) and
-flag_rise_delay (tt 2.51 us, slow_cold 2.38 us) stay open. A flag biased
+by 7.7 mV in attempt 4. The rows flag_fall_delay (slow_cold, 2.02 us) and
+flag_rise_delay (tt 1.14 us, slow_cold 1.69 us) stay open. A flag biased
 from a supply-independent current of tens of nA while the clamp conducts,
 or a rise timed from the clamp carrying half the excess, has not been
 tried.
+
+3.28 Cold start stopped at slow_cold
+------------------------------------
+
+With the flag drawn, the cold-start run at slow_cold stopped with
+'timestep too small' at 55 us as bias-good rose, at the default maximum
+step of 0.1 us. At 50 ns and at 0.2 us it reaches its end with the same
+levels within 0.03 mV (1.06359 V at PGOOD's rise, schematic). The bench
+now runs at 50 ns.
 
 4. Load switch and wake
 =======================

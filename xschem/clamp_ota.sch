@@ -271,8 +271,8 @@ C {devices/lab_pin.sym} 2220 -300 0 0 {name=l20 sig_type=std_logic lab=IBCLAMP}
 N 2320 -270 2320 -230 {lab=PU}
 C {devices/lab_wire.sym} 2320 -230 3 0 {name=l24 sig_type=std_logic lab=PU}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -200 0 0 {name=MFC w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode, keeps SENSE off IBCLAMP;
-hv, an lv gate on VSS tunnels} 2370 -230 0 0 0.15 0.15 {}
+T {cascode, keeps SENSE off IBCLAMP,
+hv as its gate sits on VSS} 2370 -230 0 0 0.15 0.15 {}
 N 2320 -200 2350 -200 {lab=VSTORE}
 N 2350 -200 2350 -400 {lab=VSTORE}
 N 2280 -200 2220 -200 {lab=VSS}
@@ -304,16 +304,16 @@ N 2400 0 2480 0 {lab=SENSE}
 N 2480 -200 2480 0 {lab=SENSE}
 N 2480 0 2480 200 {lab=SENSE}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=MFP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak, trips low so that
-the flag falls early} 2530 -260 0 0 0.15 0.15 {}
+T {weak, so the inverter
+trips low on SENSE} 2530 -260 0 0 0.15 0.15 {}
 N 2520 -400 2520 -230 {lab=VSTORE}
 N 2520 -200 2550 -200 {lab=VSTORE}
 N 2550 -200 2550 -400 {lab=VSTORE}
 N 2520 -170 2520 0 {lab=CLAMPING}
 N 2520 0 2520 170 {lab=CLAMPING}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MFN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {lv for a low trip point, it only
-leaks while the flag is high} 2530 250 0 0 0.15 0.15 {}
+T {hv, an lv gate at VSTORE
+tunnels in power-down} 2530 250 0 0 0.15 0.15 {}
 N 2520 230 2520 400 {lab=VSS}
 N 2520 200 2550 200 {lab=VSS}
 N 2550 200 2550 400 {lab=VSS}

@@ -10,7 +10,8 @@
 * ----------------------------------------------------------------------------
 xdet      vstore   trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp
 +         bgood    0        detector
-xclamp    vstore   vref     tap_clamp ibclamp bgood 0  clamp
+xclamp    vstore   vref     tap_clamp ibclamp bgood bleed clamping 0
++         clamp
 xswitch   vstore   pd       pgood    vout     0        loadswitch
 cvout     vout     0        20p
 
@@ -18,6 +19,8 @@ rtie0     trim0    0        1k
 rtie1     trim1    0        1k
 rtie2     trim2    0        1k
 rtie3     trim3    vstore   1k
+rtiebleed bleed    0        1k
+xflagload clamping 0        cparasitic  C=5f
 rtiepd    pd       0        1k
 
 cstore    vstore   0        1n
@@ -37,7 +40,10 @@ xrrect    rectp    vstore   0        rppd  w=1u l=270u b=0 m=1
 
 .control
 save v(vstore) v(pgood) v(bgood) v(vout)
-tran 0.1u 500u
+* A 50 ns maximum step: at the default 0.1 us the run at slow_cold stopped
+* with 'timestep too small' near 55 us as bias-good rose, and 50 ns and
+* 0.2 us read the same levels within 0.03 mV.
+tran 0.1u 500u 0 50n
 
 * A run stopped by ngspice keeps its vectors up to the stop, so figures are
 * printed only from a run that reached its end with PGOOD risen.

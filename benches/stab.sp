@@ -17,6 +17,8 @@ rtie1     trim1    0        1k
 rtie2     trim2    0        1k
 rtie3     trim3    vstore   1k
 rtiepd    pd       0        1k
+rtiebleed bleed    0        1k
+xflagload clamping 0        cparasitic  C=5f
 
 cstore    vstore   0        {cstore}
 
@@ -27,10 +29,13 @@ cstore    vstore   0        {cstore}
 * from VSTORE back to MCL (tap, VREF, supply and the edge capacitor) runs
 * through the OTA output, so one break covers them all. A dummy MCL with
 * its drain on a quiet copy of VSTORE keeps the OTA output loaded.
-xota      vstore   tap_clamp vref  gate_return ibclamp bgood 0  clamp_ota
+xota      vstore   tap_clamp vref  gate_return ibclamp bgood clamping 0
++         clamp_ota
 xmcl      vstore   gate_drive 0    0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xmcldummy quiet    gate_return 0   0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xcc       vstore   gate_return cap_cmim  w=5u l=5u
+xrbleed   vstore   bleedd   0     rppd  w=1u l=88u b=0 m=1
+xmbleed   bleedd   bleed    0     0     sg13_hv_nmos  w=4u l=0.45u ng=1
 xwgate    gate_return 0     cparasitic  C=5f
 xwdrain   vstore   0        cparasitic  C=10f
 
@@ -132,6 +137,20 @@ vguide18  guide18  0        dc 0.1541
 bpin18    guide18  pin18    i = exp(v(pinctl2)) * (v(guide18) - v(pin18))
 lpin18    pin18    xdet.xcmp.nt 1e15
 
+* The clamping flag's cascoded nodes, which flip once in the level search
+* and then do not converge cold at fast_hot, are pinned the same way
+vguide19  guide19  0        dc 0.01
+bpin19    guide19  pin19    i = exp(v(pinctl2)) * (v(guide19) - v(pin19))
+lpin19    pin19    xota.sense 1e15
+
+vguide20  guide20  0        dc 0.7
+bpin20    guide20  pin20    i = exp(v(pinctl2)) * (v(guide20) - v(pin20))
+lpin20    pin20    xota.pu  1e15
+
+vguide21  guide21  0        dc 0.01
+bpin21    guide21  pin21    i = exp(v(pinctl2)) * (v(guide21) - v(pin21))
+lpin21    pin21    xota.rc  1e15
+
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
 * ----------------------------------------------------------------------------
@@ -150,7 +169,7 @@ lpin18    pin18    xdet.xcmp.nt 1e15
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]
-set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt )
+set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.sense xota.pu xota.rc )
 
 * ----------------------------------------------------------------------------
 * Level search

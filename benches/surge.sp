@@ -10,7 +10,8 @@
 * ----------------------------------------------------------------------------
 xdet      vstore   trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp
 +         bgood    0        detector
-xclamp    vstore   vref     tap_clamp ibclamp bgood 0  clamp
+xclamp    vstore   vref     tap_clamp ibclamp bgood bleed clamping 0
++         clamp
 xswitch   vstore   pd       pgood    vout     0        loadswitch
 cvout     vout     0        20p
 
@@ -18,6 +19,8 @@ rtie0     trim0    0        1k
 rtie1     trim1    0        1k
 rtie2     trim2    0        1k
 rtie3     trim3    vstore   1k
+rtiebleed bleed    0        1k
+xflagload clamping 0        cparasitic  C=5f
 rtiepd    pd       0        1k
 
 cstore    vstore   0        {cstore}
@@ -37,6 +40,10 @@ vrect     rectp    0        pwl(0 {vstart} 10u {vstart} 10.01u {vstep})
 xrrect    rectp    vstore   0        rppd  w=2u l=77u b=0 m=1
 
 .ic v(pgood)=1.15 v(xswitch.gate)=0 v(bgood)=1.15 v(vout)=1.15
+
+* The clamping flag's cascoded nodes are set to the idle clamp as well, or
+* the operating point can fall back to a transient one from 0 V
+.ic v(xclamp.xota.sense)=1.15 v(xclamp.xota.pu)=1.15 v(clamping)=0
 
 * nA branches need a tighter current tolerance than the default 1 pA
 .option abstol=1e-14 rshunt=1e15 gmin=1e-15

@@ -145,7 +145,8 @@ proc ramp_draw {header base slope} {
     set run [dict merge $base [dict create title $name pd 0 pgood0 0 vstart $start \
         load none op_options [lindex $::op_ladder 0]]]
     set lines [deck_head $header "core on a ramp, $name" [dict get $run op_options]]
-    lappend lines "xrest vstore vout pgood pd trim0 trim1 trim2 trim3 0 rivwake_core"
+    lappend lines "xrest vstore vout pgood pd trim0 trim1 trim2 trim3 bleed clamping\
+        0 rivwake_core"
     lappend lines {*}[static_ties $run rest]
     lappend lines "vhold vstore 0 pwl(0 $start 1u $start [expr {1e-6 + $rise}] $end)"
     lappend lines ".ic [join [core_start rest $run]]"

@@ -97,9 +97,11 @@ planted layout fault `rect_crossed_drain`, which LVS catches.
 
 ## 4. Tools and commands
 
-The project needs the machine's `signoff` command, ngspice 45, xschem, Magic,
-KLayout with its `klayout` Python module, Netgen, Tcl 8.6 with tcltest,
-Python 3, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT` (default
+The project needs the machine's `signoff` command, ngspice 45 with its
+d_cosim code model for Icarus, xschem, Magic, KLayout with its `klayout`
+Python module, Netgen, OpenVAF, Icarus Verilog, Yosys and OpenROAD with the
+OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with tcltest, Python 3
+with matplotlib, GNU make and the IHP SG13G2 PDK under `$PDK_ROOT` (default
 `/opt/pdk`). `signoff` is the project's sign-off. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on
 the pending list, which is the state of this design.
@@ -109,7 +111,7 @@ The two commands below do all the set-up.
 | Command     | What it does                                                                  |
 |-------------|-------------------------------------------------------------------------------|
 | `make`      | netlists the schematics, builds the coil model, draws and extracts the core, and runs the whole circuit at -10 dBm at tt |
-| `make test` | runs the Tcl and Python unit tests and `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the Tcl and Python unit tests, `signoff run` on every configuration in `signoff/`, and draws the datasheet's curves into `build/plots/` |
 
 `make build` draws the rectifier and the match bank in Magic
 (`layout/core.tcl`) into `build/layout/`, runs the project's own LU.b and
@@ -121,12 +123,24 @@ DRC, LVS, the extraction, the bank's Q and the planted layout fault on both
 cells, and `signoff/rivwake.toml` simulates them from their extracted
 netlists.
 
-`.ci/run` installs Tcl and make (and the `klayout` module where it is
-missing), checks that the simulators and layout tools are present, prints
+`make build` also compiles the envelope model `model/rivwake.va` with
+OpenVAF into `build/model/`. The `model` bench fits it at each corner from
+its own transistor runs, the `logic` bench runs `rtl/match_search.sv` in
+Icarus through ngspice's d_cosim around it, and the `flow` bench takes the
+same RTL through the kit's stock OpenROAD flow in `build/flow/` (the flow's
+`make lvs` fails as installed and is not run). `make plots` draws the
+datasheet's curves and its table of the untrimmed threshold spread from the
+last `signoff run`, and the copies in `doc/` come from the CI run named in
+the datasheet.
+
+`.ci/run` installs Tcl and make (and the `klayout` and `matplotlib` Python
+modules where they are missing), checks that the simulators, the logic and
+layout tools and the flow are present, prints
 `signoff/pending`, calls `make test`, and prints its wall time and the CPU
 time of all its child processes.
 
-Further targets run outside CI: `make pictures` renders
+Further targets run outside CI: `make logic` and `make flow` run those
+benches alone, `make pictures` renders
 `doc/layout_rect.png` and `doc/layout_capbank.png`, and `make crossings`,
 `make long-rf-vout`, `make long-main` and `make rf-step` are the runs of
 section 5.

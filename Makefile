@@ -101,7 +101,7 @@ PLOTS       := build/plots
 
 plots:
 	@mkdir -p $(PLOTS)
-	$(PYTHON) doc/plots.py build/signoff/rivwake/spec $(PLOTS)
+	$(PYTHON) doc/plots.py build/signoff/rivwake/spec $(PLOTS) $(CONFIG) "the last signoff run"
 
 # ----------------------------------------------------------------------------
 # Long runs outside CI, results recorded in the README

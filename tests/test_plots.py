@@ -59,5 +59,33 @@ class Samples(unittest.TestCase):
                 plots.read_curves(spec)
 
 
+class Worst(unittest.TestCase):
+    def test_minimum_row_takes_the_least(self):
+        row = {"name": "vout", "min": 1.0}
+        figures = [("tt", 1.19), ("slow_cold", 1.17)]
+        self.assertEqual(plots.worst(row, figures), ("slow_cold", 1.17))
+        self.assertEqual(plots.worst(row, list(reversed(figures))), ("slow_cold", 1.17))
+
+    def test_maximum_row_takes_the_greatest(self):
+        row = {"name": "peak", "max": 1.3}
+        figures = [("tt", 1.28), ("slow_cold", 1.297)]
+        self.assertEqual(plots.worst(row, figures), ("slow_cold", 1.297))
+        self.assertEqual(plots.worst(row, list(reversed(figures))), ("slow_cold", 1.297))
+
+    def test_two_sided_row_takes_the_nearer_limit(self):
+        row = {"name": "rise", "min": 1.05, "max": 1.15}
+        figures = [("a", 1.12), ("b", 1.06)]
+        self.assertEqual(plots.worst(row, figures), ("b", 1.06))
+        self.assertEqual(plots.worst(row, list(reversed(figures))), ("b", 1.06))
+
+    def test_row_without_limit_fails(self):
+        with self.assertRaises(ValueError):
+            plots.worst({"name": "odd"}, [("tt", 1.0)])
+
+    def test_missing_configuration_fails(self):
+        with self.assertRaises(OSError):
+            plots.read_rows("/nonexistent/signoff/nokit.toml")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -36,7 +36,7 @@ set all_cases {
     {open_1n   1e-9  -10 2.45e9  none 0  1.5e-3 {120e-6 140e-6}}
     {open_1u   1e-6  -10 2.45e9  none 0  3.0e-3 {}}
     {loaded_1n 1e-9  -10 2.45e9 100e3 3  4.0e-3 {}}
-    {strong_1n 1e-9 -9.3 2.40e9  none 3 12.0e-3 {}}
+    {strong_1n 1e-9   -9 2.45e9  none 3 16.0e-3 {}}
 }
 # LOGIC_CASES picks some cases by name while designing
 set cases $all_cases

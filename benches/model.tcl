@@ -203,12 +203,13 @@ proc ramp_rise {header netlist dir code} {
     return $value
 }
 
-# Rising thresholds at the corner's temperature
-proc threshold_points {header} {
+# Rising thresholds at the corner's temperature, of the codes that the
+# model is fitted on and, where asked, of those it is checked on
+proc threshold_points {header codes} {
     set netlist $::env(SIGNOFF_NETLIST)
     set dir [file join $::env(SIGNOFF_DIR) thresholds]
     set rises [dict create]
-    foreach code [lsort -integer -unique [concat $::check_codes $::fit_codes]] {
+    foreach code [lsort -integer -unique $codes] {
         dict set rises $code [ramp_rise $header $netlist $dir $code]
     }
     return $rises
@@ -219,7 +220,18 @@ proc threshold_points {header} {
 proc reference_vout {header base} {
     set limit [vout_limit_point model $header $base]
     set clamp [expr {$::clamp_ratio * [dict get $base rise]}]
-    level model $header $base min [expr {([dict get $base fall] + $clamp) / 2}] $limit
+    set centre [expr {([dict get $base fall] + $clamp) / 2}]
+
+    # the bracket of a minimum row, without the row's limit point, which
+    # this comparison does not need
+    set ::held_points [dict create]
+    dict set base front_time $::short_time
+    set starts [lmap level [list [expr {$centre - $::offset}] [expr {$centre + $::offset}]] {
+        format %.4f $level
+    }]
+    dict set base idle_below [lindex $starts 1]
+    bracket::narrow [list held_point model $header $base] $starts \
+        [list guess model $header $base]
     set currents [dict create]
     dict for {vstore point} $::held_points {
         dict set currents $vstore [dict get $point inet]
@@ -428,9 +440,14 @@ proc threshold_errors {params rises} {
 proc model_bench {} {
     set header   [spice::header $::env(SIGNOFF_HEADER)]
     set header27 [spice::header $::env(SIGNOFF_HEADER) 27]
-    set rises [threshold_points $header]
+    set thresholds_only [parameter thr_only 0]
+    set codes $::fit_codes
+    if {$thresholds_only} {
+        set codes [concat $::fit_codes $::check_codes]
+    }
+    set rises [threshold_points $header $codes]
     set params [threshold_params $rises]
-    if {[parameter thr_only 0]} {
+    if {$thresholds_only} {
         threshold_errors $params $rises
         return
     }

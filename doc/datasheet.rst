@@ -81,7 +81,20 @@ corners (sf, fs, passives against transistors) were run once outside CI
 4. Electrical characteristics
 =============================
 
-@@TABLE@@
+Every row of the sign-off configuration is listed in the following table,
+with its limit and the figure nearest to failing over every corner and
+mismatch sample. The figures come from @@RUN@@ (``signoff run
+signoff/rivwake.toml``). The view names what was simulated: the extracted
+rectifier and match bank inside otherwise schematic decks, the schematics
+with estimated wire loads, the envelope model, the RTL, or the flow's
+routed netlist. Corners are tt, slow_cold (ss, 0 C) and fast_hot (ff,
+70 C). Rows marked stretch gate nothing.
+
+.. include:: characteristics.rst
+
+The drawn rectifier and bank also pass the kit's DRC and LVS in
+``signoff/core.toml``, whose bank Q (at least 30) is taken on Magic's own
+extraction.
 
 5. Trim procedure
 =================
@@ -125,7 +138,12 @@ and then measure at the corner's temperature.
 6. Untrimmed spread of the rising threshold
 ===========================================
 
-@@SPREAD@@
+The rising threshold at code 8, before any trim, is listed in the following
+table for the 20 mismatch samples of the ``thr`` bench at each corner's
+process, measured at 27 C by the trim search's first ramp in @@RUN@@. The
+trim's range of 16 codes of 22 mV covers it at every corner.
+
+.. include:: untrimmed_spread.rst
 
 7. Match-trim search
 ====================
@@ -136,7 +154,40 @@ it tries every bank code, starting with the production code, and keeps the
 one under which the store recovers fastest from a bleed of the clamp. Its
 design, pins and sequence are given in ``doc/match_search.rst``.
 
-@@LOGIC@@
+Its bench, reset test and flow give the rows ``logic_bench``,
+``logic_reset``, ``flow_routing``, ``flow_slack_slow`` and
+``flow_slack_fast`` of section 4. The flow times the slow and fast corners
+of the kit's library with a 5 % derate on a 10 MHz clock, five times the
+fastest CLK, and its routed block holds about 610 cells.
+
+The search keeps PGOOD and VOUT up on 1 nF and 1 uF with no load and at the
+rated 100 kOhm load, where four codes give less current than the load and
+never recover. It works while the excess current at the clamp level lies
+between about 3 uA and the bleed current, and keeps MATCH_PIN outside that
+range.
+
+9. Curves
+=========
+
+The curves below are drawn by ``doc/plots.py`` from @@RUN@@. Lines are the
+envelope model fitted at each corner, markers the transistors.
+
+.. image:: plot_power.png
+
+.. image:: plot_trim.png
+
+.. image:: plot_clamp.png
+
+The drawn core, the rectifier and the match bank, is shown below.
+
+.. image:: layout_rect.png
+
+.. image:: layout_capbank.png
+
+10. Open items
+==============
+
+@@OPEN@@
 
 8. Envelope model
 =================

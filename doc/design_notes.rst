@@ -1459,7 +1459,7 @@ the next trial bled the store from 0.95 V to 0.93 V (``logic`` bench, RTL
 with the model). A flag on MCL's current cannot tell the booster's sink
 from the clamp's, so CLAMPING is now a level on TAP_CLAMP about 15 mV
 below the clamp's level, in the model (``dv_flag``) and in the clamp. The
-same case then ends on the best code with the store at 1.145 V or more.
+same case then ends on an accepted code with the store at 1.135 V or more.
 On 1 nF the booster still holds each recovery near 2 mV/us, so the count
 follows the depth of the bleed's dip rather than the recovery rate, and
 the ranking of the codes is kept.

@@ -323,8 +323,8 @@ through d_cosim around the envelope model fitted at tt) that covers it.
      - Trials start only while CLAMPING is high under the best code. A
        PGOOD fall marks the code under trial as lost, the search resumes
        with the next code and ends after three falls.
-     - ``logic`` loaded_1n (rated 100 kOhm load on 1 nF, codes 0, 1, 6
-       and 7 below the load, ends on code 3, store never below 1.075 V).
+     - ``logic`` loaded_1n (rated 100 kOhm load on 1 nF, five codes below
+       the load, ends on code 3, store never below 1.028 V).
    * - L2
      - A trial on 1 nF bleeds 147 to 245 mV once the synchroniser's latency
        is counted, so a poor code loses PGOOD and VOUT.
@@ -332,7 +332,7 @@ through d_cosim around the envelope model fitted at tt) that covers it.
      - A 20 uA bleed for EXTRA plus 2.5 cycles, an early end at the best
        sum, MATCH_PIN tried first, BLEED released within three cycles of
        PGOOD's fall.
-     - ``logic`` open_1n and loaded_1n (lowest store 1.145 and 1.075 V,
+     - ``logic`` open_1n and loaded_1n (lowest store 1.135 and 1.028 V,
        PGOOD never falls); design note 7.4 for a 50 uA bleed.
    * - L3
      - A BLEED_MAX time-out ends the search on a weaker code that had
@@ -340,8 +340,8 @@ through d_cosim around the envelope model fitted at tt) that covers it.
      - high
      - A code that holds the clamp against the bleed gets a sum of zero and
        the search goes on; a tie keeps the incumbent.
-     - ``logic`` strong_1n (codes 4 and 5 hold the clamp at -9.3 dBm and
-       2.40 GHz, the search ends on code 4).
+     - ``logic`` strong_1n (codes 3 and 4 hold the clamp at -9 dBm and
+       2.45 GHz, the search keeps code 3).
    * - L4
      - A single count spreads by more than 20 %, so a worse code can win
        and a testbench cannot judge the choice.
@@ -350,8 +350,8 @@ through d_cosim around the envelope model fitted at tt) that covers it.
        and a stated resolution: codes 25 % apart are ordered, closer ones
        are accepted either way.
      - ``logic`` open_1n and open_1u (from MATCH_PIN 0, whose excess is
-       61 % of the best, to codes 3 and 2); ``tests/logic.test`` (the rule,
-       with values in both orders).
+       58 % of the best, both to code 2, 7 % below the best);
+       ``tests/logic.test`` (the rule, with values in both orders).
    * - L5
      - AUTO and the release of BGOOD are not synchronised, which can leave
        BLEED high or the state machine in an illegal state.
@@ -384,7 +384,7 @@ through d_cosim around the envelope model fitted at tt) that covers it.
      - medium
      - MATCH_PIN first, then upwards with wrap, the incumbent kept unless
        beaten by the margin.
-     - ``logic`` every case; strong_1n (codes 4 and 5 tie at zero, code 4
+     - ``logic`` every case; strong_1n (codes 3 and 4 tie at zero, code 3
        is kept).
    * - L9
      - A restart keeps a stale best sum and best code, which blocks a new
@@ -392,7 +392,7 @@ through d_cosim around the envelope model fitted at tt) that covers it.
      - medium
      - Best sum and best code are set afresh at every start, and AUTO low
        clears the search.
-     - ``logic`` open_1n (the pass restarted by AUTO ends on code 3).
+     - ``logic`` open_1n (the pass restarted by AUTO ends on code 2).
    * - L10
      - The count formula, CLAMPING, the clock range, the supply and the
        start on AUTO were not stated.

@@ -144,32 +144,31 @@ the trial count 6 bits, the sum 8 bits.
 ===============
 
 The RTL is run in ngspice through d_cosim (Icarus) around the envelope
-model (``model/rivwake.va``), with ADC and DAC bridges of 5 ns edges, a
-1 MHz clock and bias-good released at 3 us. Every case starts the store at
-1.19 V. The model's rectifier defaults give no current at the clamp at
--10 dBm, so the bench sets g_open to 168.5, which gives the best code about
-12 uA of excess at 1.2 V with no load, and r_bleed to 60 kOhm for the
-20 uA bleed. The bench computes each code's excess at the clamp level
-(1.2 V) from the model's own equations and accepts every code within 25 %
+model (``model/rivwake.va``) with its defaults, the model bench's fit at
+tt, and its 20 uA bleed. ADC and DAC bridges have 5 ns edges, the clock
+runs at 1 MHz and bias-good is released at 3 us. Every case starts the
+store at 1.19 V. The bench computes each code's excess at the clamp level
+(1.223 V) from the model's own equations and accepts every code within 25 %
 of the best, or of the bleed where the best lies above it. Below 3 uA it
 also accepts MATCH_PIN. It then checks that DONE is high and BLEED low at
 the end of the run, and that PGOOD never falls in the cases without a load.
 
-The cases are listed in the following table, with MATCH_PIN at 3 in each.
+The cases are listed in the following table.
 
-=========  =====  ===============  ==========  ======================================
-Case       Store  Input            VOUT load   Excess of codes 3, 4, 5 (uA)
-=========  =====  ===============  ==========  ======================================
-open_1n    1 nF   -10 dBm 2.45 GHz none        8.2, 12.3, 0.9
-open_1u    1 uF   -10 dBm 2.45 GHz none        8.2, 12.3, 0.9
-loaded_1n  1 nF   -10 dBm 2.45 GHz 240 kOhm    3.3, 7.3, -4.1
-strong_1n  1 nF   -9 dBm 2.40 GHz  none        12.0, 30.3, 26.1
-=========  =====  ===============  ==========  ======================================
+=========  =====  ================  ==========  =========  ==============================
+Case       Store  Input             VOUT load   MATCH_PIN  Excess of codes 0 to 7 (uA)
+=========  =====  ================  ==========  =========  ==============================
+open_1n    1 nF   -10 dBm 2.45 GHz  none        0          7.4 9.9 11.9 12.8 12.5 11.2 9.3 7.1
+open_1u    1 uF   -10 dBm 2.45 GHz  none        0          as open_1n
+loaded_1n  1 nF   -10 dBm 2.45 GHz  100 kOhm    3          -4.7 -2.2 -0.2 0.7 0.4 -0.9 -2.8 -4.9
+strong_1n  1 nF   -9 dBm 2.45 GHz   none        3          13.7 17.4 20.3 21.7 21.3 19.3 16.5 13.3
+=========  =====  ================  ==========  =========  ==============================
 
-Codes 0, 1, 2, 6 and 7 give less than 0.2 uA of excess in the first three
-cases and never recover. In open_1n AUTO falls at 120 us, in the middle of
-the search, and rises again at 140 us. In strong_1n codes 4 and 5 hold the
-clamp against the bleed.
+In open_1n AUTO falls at 120 us, in the middle of the search, and rises
+again at 140 us. In loaded_1n the rated load leaves less excess than the
+working range, and five codes give less current than the load and never
+recover. In strong_1n codes 3 and 4, and at the lower store level code 2,
+hold the clamp against the bleed.
 
 A reset test in Icarus (``benches/logic_reset.sv``) powers up with every
 input unknown and no clock, then resets a running search 200 times with
@@ -177,19 +176,21 @@ the clock stopped and the asynchronous inputs unknown. It counts output
 bits that are unknown and resets that leave MATCH off MATCH_PIN or BLEED
 or DONE high.
 
-The results of ``signoff sim signoff/rivwake.toml logic`` (RTL) are given
-in the following table.
+The results of ``signoff sim signoff/rivwake.toml logic`` (RTL and model)
+are given in the following table.
 
-=========  ========  ========  ============  ==============  ===========
-Case       Ended on  Accepted  DONE, BLEED   Lowest VSTORE   PGOOD falls
-=========  ========  ========  ============  ==============  ===========
-open_1n    4         4         high, low     1.032 V         none
-open_1u    4         4         high, low     1.161 V         none
-loaded_1n  4         4         high, low     0.939 V         three
-strong_1n  4         4, 5      high, low     1.040 V         none
-=========  ========  ========  ============  ==============  ===========
+=========  ========  =============  ============  ==============  ===========
+Case       Ended on  Accepted       DONE, BLEED   Lowest VSTORE   PGOOD falls
+=========  ========  =============  ============  ==============  ===========
+open_1n    2         1 to 5         high, low     1.135 V         none
+open_1u    2         1 to 5         high, low     1.190 V         none
+loaded_1n  3         3              high, low     1.028 V         none
+strong_1n  3         1 to 6         high, low     1.172 V         none
+=========  ========  =============  ============  ==============  ===========
 
-The reset test gives no unknown output bit and no wrong reset value.
+The reset test gives no unknown output bit and no wrong reset value. From
+MATCH_PIN 0, whose excess is 58 % of the best, both stores end on code 2,
+whose excess lies 7 % below the best, inside the stated resolution.
 
 7. Implementation
 =================

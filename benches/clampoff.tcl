@@ -39,7 +39,7 @@ proc clampoff::deck {header netlist code {step 0.1u}} {
         ".include [file join $root spice detector.spice]" \
         ".include [file join $root spice clamp.spice]" \
         "xdet vstore trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp bgood 0 detector" \
-        "xclamp vstore vref tap_clamp ibclamp bgood bleed clamping 0 clamp" \
+        "xclamp vstore vref tap_clamp ibclamp bgood pd bleed clamping 0 clamp" \
         "xswitch vstore pd pgood vout 0 loadswitch" \
         "cvout vout 0 20p" \
         "rpd pd 0 1k" \

@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 xdet      vstore   trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp
 +         bgood    0        detector
-xclamp    vstore   vref     tap_clamp ibclamp bgood bleed clamping 0
+xclamp    vstore   vref     tap_clamp ibclamp bgood pd bleed clamping 0
 +         clamp
 xswitch   vstore   pd       pgood    vout     0        loadswitch
 cvout     vout     0        20p

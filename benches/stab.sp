@@ -29,12 +29,12 @@ cstore    vstore   0        {cstore}
 * from VSTORE back to MCL (tap, VREF, supply and the edge capacitor) runs
 * through the OTA output, so one break covers them all. A dummy MCL with
 * its drain on a quiet copy of VSTORE keeps the OTA output loaded.
-xota      vstore   tap_clamp vref  gate_return ibclamp bgood clamping 0
+xota      vstore   tap_clamp vref  gate_return ibclamp bgood pd clamping 0
 +         clamp_ota
 xmcl      vstore   gate_drive 0    0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xmcldummy quiet    gate_return 0   0     sg13_hv_nmos  w=40u l=0.45u ng=8
 xcc       vstore   gate_return cap_cmim  w=5u l=5u
-xrbleed   vstore   bleedd   0     rppd  w=1u l=88u b=0 m=1
+xrbleed   vstore   bleedd   0     rppd  w=1u l=230u b=0 m=1
 xmbleed   bleedd   bleed    0     0     sg13_hv_nmos  w=4u l=0.45u ng=1
 xwgate    gate_return 0     cparasitic  C=5f
 xwdrain   vstore   0        cparasitic  C=10f
@@ -137,19 +137,19 @@ vguide18  guide18  0        dc 0.1541
 bpin18    guide18  pin18    i = exp(v(pinctl2)) * (v(guide18) - v(pin18))
 lpin18    pin18    xdet.xcmp.nt 1e15
 
-* The clamping flag's cascoded nodes, which flip once in the level search
-* and then do not converge cold at fast_hot, are pinned the same way
-vguide19  guide19  0        dc 0.01
+* The clamping flag's comparator flips once in the level search, and its
+* stage nodes are pinned the same way
+vguide19  guide19  0        dc 0.3
 bpin19    guide19  pin19    i = exp(v(pinctl2)) * (v(guide19) - v(pin19))
-lpin19    pin19    xota.sense 1e15
+lpin19    pin19    xota.fo  1e15
 
-vguide20  guide20  0        dc 0.7
+vguide20  guide20  0        dc 0.01
 bpin20    guide20  pin20    i = exp(v(pinctl2)) * (v(guide20) - v(pin20))
-lpin20    pin20    xota.pu  1e15
+lpin20    pin20    xota.fo2 1e15
 
-vguide21  guide21  0        dc 0.01
+vguide21  guide21  0        dc 0.15
 bpin21    guide21  pin21    i = exp(v(pinctl2)) * (v(guide21) - v(pin21))
-lpin21    pin21    xota.rc  1e15
+lpin21    pin21    xota.fa  1e15
 
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
@@ -169,7 +169,7 @@ lpin21    pin21    xota.rc  1e15
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]
-set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.sense xota.pu xota.rc )
+set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.fo xota.fo2 xota.fa )
 
 * ----------------------------------------------------------------------------
 * Level search

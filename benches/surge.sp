@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 xdet      vstore   trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp
 +         bgood    0        detector
-xclamp    vstore   vref     tap_clamp ibclamp bgood bleed clamping 0
+xclamp    vstore   vref     tap_clamp ibclamp bgood pd bleed clamping 0
 +         clamp
 xswitch   vstore   pd       pgood    vout     0        loadswitch
 cvout     vout     0        20p
@@ -41,9 +41,8 @@ xrrect    rectp    vstore   0        rppd  w=2u l=77u b=0 m=1
 
 .ic v(pgood)=1.15 v(xswitch.gate)=0 v(bgood)=1.15 v(vout)=1.15
 
-* The clamping flag's cascoded nodes are set to the idle clamp as well, or
-* the operating point can fall back to a transient one from 0 V
-.ic v(xclamp.xota.sense)=1.15 v(xclamp.xota.pu)=1.15 v(clamping)=0
+* The clamping flag starts low, as it is below its level
+.ic v(xclamp.xota.fo)=0.02 v(xclamp.xota.fo2)=1.15 v(clamping)=0
 
 * nA branches need a tighter current tolerance than the default 1 pA
 .option abstol=1e-14 rshunt=1e15 gmin=1e-15

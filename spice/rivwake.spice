@@ -28,7 +28,7 @@ xwiren    RFNI     VSS      cparasitic  C=15f
 
 xdet      VSTORE   TRIM0 TRIM1 TRIM2 TRIM3 PD PGOOD VREF TAP_CLAMP IBCLAMP
 +         BGOOD    VSS      detector
-xclamp    VSTORE   VREF     TAP_CLAMP IBCLAMP BGOOD BLEED CLAMPING VSS  clamp
+xclamp    VSTORE   VREF     TAP_CLAMP IBCLAMP BGOOD PD BLEED CLAMPING VSS  clamp
 xswitch   VSTORE   PD       PGOOD  VOUT  VSS  loadswitch
 
 * about 500 um of VSTORE rail

@@ -16,10 +16,9 @@ T {clamping flag} 2260 -520 0 0 0.3 0.3 {}
 T {The pair is nMOS so that X can swing to within 0.1 V of VSTORE.
 A pMOS pair ties X to VREF plus one VSG, about 0.8 V, which
 left MD short of 12 uA at slow_cold.} 380 -480 0 0 0.2 0.2 {}
-T {The replica's narrow fingers at minimum length track the
-IBCLAMP copy over corner and temperature. The pull-up
-only conducts while the replica holds SENSE down, so the
-flag adds nothing at rest.} 2260 -480 0 0 0.2 0.2 {}
+T {TAP_CLAMP against the filtered VREF. The pair's width ratio and
+the MF2 trip set the level about 15 mV of VSTORE below the clamp.
+PD cuts the tail and holds CLAMPING low, so power-down draws nothing.} 2260 -480 0 0 0.2 0.2 {}
 T {K rests at a diode voltage on half an IBCLAMP, so about one nA
 of edge current through CK lifts MKM above the MJU pull-up. The booster
 therefore also acts on cold-start ramps once bias-good is high.} 1500 -480 0 0 0.2 0.2 {}
@@ -29,7 +28,8 @@ C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=INN}
 C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=OUT}
 C {devices/iopin.sym} -300 -140 0 0 {name=p5 lab=IBCLAMP}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=BGOOD}
-C {devices/iopin.sym} -300 -60 0 0 {name=p8 lab=CLAMPING}
+C {devices/iopin.sym} -300 -60 0 0 {name=p9 lab=PD}
+C {devices/iopin.sym} -300 -40 0 0 {name=p8 lab=CLAMPING}
 C {devices/iopin.sym} -300 -20 0 0 {name=p7 lab=VSS}
 N 0 -400 2200 -400 {lab=VSTORE}
 N 0 400 2200 400 {lab=VSS}
@@ -260,67 +260,128 @@ T {0.1 pF, raises the tail on a fast VSTORE rise} 370 -190 0 0 0.15 0.15 {}
 N 360 -400 360 -150 {lab=VSTORE}
 N 360 -90 360 -60 {lab=NB}
 N 360 -60 280 -60 {lab=NB}
-N 2200 -400 2700 -400 {lab=VSTORE}
-N 2200 400 2700 400 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MFU w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {SENSE pull-up, five IBCLAMP} 2370 -340 0 0 0.15 0.15 {}
+N 2200 -400 3700 -400 {lab=VSTORE}
+N 2200 400 3700 400 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MFT w=5u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, five IBCLAMP} 2370 -340 0 0 0.15 0.15 {}
 N 2320 -400 2320 -330 {lab=VSTORE}
 N 2320 -300 2350 -300 {lab=VSTORE}
+N 2350 -300 2350 -400 {lab=VSTORE}
 N 2280 -300 2220 -300 {lab=IBCLAMP}
-C {devices/lab_pin.sym} 2220 -300 0 0 {name=l20 sig_type=std_logic lab=IBCLAMP}
-N 2320 -270 2320 -230 {lab=PU}
-C {devices/lab_wire.sym} 2320 -230 3 0 {name=l24 sig_type=std_logic lab=PU}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -200 0 0 {name=MFC w=1u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {cascode, keeps SENSE off IBCLAMP,
-hv as its gate sits on VSS} 2370 -230 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2220 -300 0 0 {name=lf1 sig_type=std_logic lab=IBCLAMP}
+N 2320 -270 2320 -230 {lab=FH}
+C {devices/lab_wire.sym} 2320 -250 3 0 {name=lw2 sig_type=std_logic lab=FH}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -200 0 0 {name=MFH w=0.5u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {header, off while PD is high} 2370 -230 0 0 0.15 0.15 {}
 N 2320 -200 2350 -200 {lab=VSTORE}
-N 2350 -200 2350 -400 {lab=VSTORE}
-N 2280 -200 2220 -200 {lab=VSS}
-C {devices/lab_pin.sym} 2220 -200 0 0 {name=l25 sig_type=std_logic lab=VSS}
-N 2320 -170 2320 0 {lab=SENSE}
-N 2320 0 2320 70 {lab=SENSE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 100 0 0 {name=MRC w=0.6u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {cascode, keeps SENSE off the MCL gate} 2370 90 0 0 0.15 0.15 {}
-N 2280 100 2220 100 {lab=VSTORE}
-C {devices/lab_pin.sym} 2220 100 0 0 {name=l26 sig_type=std_logic lab=VSTORE}
-N 2320 100 2350 100 {lab=VSS}
-N 2350 100 2350 200 {lab=VSS}
-N 2320 130 2320 170 {lab=RC}
-C {devices/lab_wire.sym} 2320 170 3 0 {name=l27 sig_type=std_logic lab=RC}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=MFR w=1.2u l=0.45u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {MCL replica, 0.3 um fingers} 2370 220 0 0 0.15 0.15 {}
-N 2280 200 2220 200 {lab=OUT}
-C {devices/lab_pin.sym} 2220 200 0 0 {name=l21 sig_type=std_logic lab=OUT}
-N 2320 230 2320 400 {lab=VSS}
-N 2320 200 2350 200 {lab=VSS}
-N 2350 200 2350 400 {lab=VSS}
-C {devices/lab_wire.sym} 2320 0 3 0 {name=l22 sig_type=std_logic lab=SENSE}
-C {sg13g2_pr/cap_cpara.sym} 2400 60 0 0 {name=CWS model=cparasitic C=1f spiceprefix=X}
-T {wire estimate} 2410 40 0 0 0.15 0.15 {}
-N 2320 0 2400 0 {lab=SENSE}
-N 2400 0 2400 30 {lab=SENSE}
-N 2400 90 2400 400 {lab=VSS}
-N 2400 0 2480 0 {lab=SENSE}
-N 2480 -200 2480 0 {lab=SENSE}
-N 2480 0 2480 200 {lab=SENSE}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=MFP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {weak, so the inverter
-trips low on SENSE} 2530 -260 0 0 0.15 0.15 {}
-N 2520 -400 2520 -230 {lab=VSTORE}
-N 2520 -200 2550 -200 {lab=VSTORE}
-N 2550 -200 2550 -400 {lab=VSTORE}
-N 2520 -170 2520 0 {lab=CLAMPING}
-N 2520 0 2520 170 {lab=CLAMPING}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 200 0 0 {name=MFN w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {hv, an lv gate at VSTORE
-tunnels in power-down} 2530 250 0 0 0.15 0.15 {}
+N 2350 -200 2350 -300 {lab=VSTORE}
+N 2280 -200 2220 -200 {lab=PD}
+C {devices/lab_pin.sym} 2220 -200 0 0 {name=lf3 sig_type=std_logic lab=PD}
+N 2320 -170 2320 -100 {lab=FT}
+N 2320 -100 2520 -100 {lab=FT}
+N 2520 -100 2550 -100 {lab=FT}
+N 2550 -100 2820 -100 {lab=FT}
+N 2820 -100 2850 -100 {lab=FT}
+C {devices/lab_wire.sym} 2400 -100 3 0 {name=lw4 sig_type=std_logic lab=FT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 -40 0 0 {name=MFA w=0.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {TAP_CLAMP side} 2560 -20 0 0 0.15 0.15 {}
+N 2520 -100 2520 -70 {lab=FT}
+N 2520 -40 2550 -40 {lab=FT}
+N 2550 -40 2550 -100 {lab=FT}
+N 2480 -40 2420 -40 {lab=INP}
+C {devices/lab_pin.sym} 2420 -40 0 0 {name=lf5 sig_type=std_logic lab=INP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -40 0 0 {name=MFB w=0.52u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4% wider, sets the offset} 2860 -20 0 0 0.15 0.15 {}
+N 2820 -100 2820 -70 {lab=FT}
+N 2820 -40 2850 -40 {lab=FT}
+N 2850 -40 2850 -100 {lab=FT}
+N 2780 -40 2720 -40 {lab=INF}
+C {devices/lab_pin.sym} 2720 -40 0 0 {name=lf6 sig_type=std_logic lab=INF}
+N 2520 -10 2520 120 {lab=FA}
+N 2520 120 2520 170 {lab=FA}
+C {devices/lab_wire.sym} 2520 60 3 0 {name=lw7 sig_type=std_logic lab=FA}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 200 0 0 {name=MFD w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2480 200 2480 120 {lab=FA}
+N 2480 120 2520 120 {lab=FA}
+N 2520 120 2580 120 {lab=FA}
+N 2580 120 2620 120 {lab=FA}
+N 2620 120 2620 200 {lab=FA}
+N 2620 200 2780 200 {lab=FA}
 N 2520 230 2520 400 {lab=VSS}
 N 2520 200 2550 200 {lab=VSS}
 N 2550 200 2550 400 {lab=VSS}
-N 2520 0 2600 0 {lab=CLAMPING}
-N 2600 0 2680 0 {lab=CLAMPING}
-C {devices/lab_pin.sym} 2680 0 0 1 {name=l23 sig_type=std_logic lab=CLAMPING}
-C {sg13g2_pr/cap_cpara.sym} 2600 60 0 0 {name=CWC model=cparasitic C=2f spiceprefix=X}
-T {wire estimate} 2610 40 0 0 0.15 0.15 {}
-N 2600 0 2600 30 {lab=CLAMPING}
-N 2600 90 2600 400 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 2580 280 0 0 {name=CWFA model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 2590 260 0 0 0.15 0.15 {}
+N 2580 250 2580 120 {lab=FA}
+N 2580 310 2580 400 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 200 0 0 {name=MFM w=0.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2820 230 2820 400 {lab=VSS}
+N 2820 200 2850 200 {lab=VSS}
+N 2850 200 2850 400 {lab=VSS}
+N 2820 -10 2820 60 {lab=FO}
+N 2820 60 2820 170 {lab=FO}
+C {devices/lab_wire.sym} 2820 30 3 0 {name=lw8 sig_type=std_logic lab=FO}
+N 2820 60 3070 60 {lab=FO}
+N 3070 60 3170 60 {lab=FO}
+N 3170 60 3250 60 {lab=FO}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3050 200 0 0 {name=MFPD w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {holds FO low in power-down} 3110 240 0 0 0.15 0.15 {}
+N 3070 60 3070 170 {lab=FO}
+N 3030 200 2970 200 {lab=PD}
+C {devices/lab_pin.sym} 2970 200 0 0 {name=lf9 sig_type=std_logic lab=PD}
+N 3070 230 3070 400 {lab=VSS}
+N 3070 200 3100 200 {lab=VSS}
+N 3100 200 3100 400 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 3170 120 0 0 {name=CWFO model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 3180 100 0 0 0.15 0.15 {}
+N 3170 60 3170 90 {lab=FO}
+N 3170 150 3170 170 {lab=VSS}
+N 3170 170 3200 170 {lab=VSS}
+N 3200 170 3200 400 {lab=VSS}
+N 3250 60 3250 200 {lab=FO}
+N 3250 200 3280 200 {lab=FO}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MF2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trips near 0.1 V on FO} 3360 240 0 0 0.15 0.15 {}
+N 3320 230 3320 400 {lab=VSS}
+N 3320 200 3350 200 {lab=VSS}
+N 3350 200 3350 400 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=MFS w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {FO2 pull-up, eight IBCLAMP} 3370 -340 0 0 0.15 0.15 {}
+N 3320 -400 3320 -330 {lab=VSTORE}
+N 3320 -300 3350 -300 {lab=VSTORE}
+N 3350 -300 3350 -400 {lab=VSTORE}
+N 3280 -300 3220 -300 {lab=IBCLAMP}
+C {devices/lab_pin.sym} 3220 -300 0 0 {name=lf10 sig_type=std_logic lab=IBCLAMP}
+N 3320 -270 3320 0 {lab=FO2}
+N 3320 0 3320 170 {lab=FO2}
+C {devices/lab_wire.sym} 3320 -100 3 0 {name=lw11 sig_type=std_logic lab=FO2}
+C {sg13g2_pr/cap_cpara.sym} 3400 60 0 0 {name=CWFO2 model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 3410 40 0 0 0.15 0.15 {}
+N 3320 0 3400 0 {lab=FO2}
+N 3400 0 3400 30 {lab=FO2}
+N 3400 0 3480 0 {lab=FO2}
+N 3400 90 3400 120 {lab=VSS}
+N 3400 120 3430 120 {lab=VSS}
+N 3430 120 3430 400 {lab=VSS}
+N 3480 0 3480 -200 {lab=FO2}
+N 3480 -200 3480 -200 {lab=FO2}
+N 3480 0 3480 200 {lab=FO2}
+N 3480 200 3480 200 {lab=FO2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 -200 0 0 {name=MFP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3520 -400 3520 -230 {lab=VSTORE}
+N 3520 -200 3550 -200 {lab=VSTORE}
+N 3550 -200 3550 -400 {lab=VSTORE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 200 0 0 {name=MFN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {hv, FO2 rests at VSTORE} 3560 240 0 0 0.15 0.15 {}
+N 3520 230 3520 400 {lab=VSS}
+N 3520 200 3550 200 {lab=VSS}
+N 3550 200 3550 400 {lab=VSS}
+N 3520 -170 3520 0 {lab=CLAMPING}
+N 3520 0 3520 170 {lab=CLAMPING}
+N 3520 0 3600 0 {lab=CLAMPING}
+N 3600 0 3680 0 {lab=CLAMPING}
+C {devices/lab_pin.sym} 3680 0 0 1 {name=lf12 sig_type=std_logic lab=CLAMPING}
+C {sg13g2_pr/cap_cpara.sym} 3600 60 0 0 {name=CWC model=cparasitic C=2f spiceprefix=X}
+T {wire estimate} 3610 40 0 0 0.15 0.15 {}
+N 3600 0 3600 30 {lab=CLAMPING}
+N 3600 90 3600 400 {lab=VSS}

@@ -262,8 +262,8 @@ N 360 -90 360 -60 {lab=NB}
 N 360 -60 280 -60 {lab=NB}
 N 2200 -400 3700 -400 {lab=VSTORE}
 N 2200 400 3700 400 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MFT w=5u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {tail, five IBCLAMP} 2370 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=MFT w=4u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, four IBCLAMP} 2370 -340 0 0 0.15 0.15 {}
 N 2320 -400 2320 -330 {lab=VSTORE}
 N 2320 -300 2350 -300 {lab=VSTORE}
 N 2350 -300 2350 -400 {lab=VSTORE}
@@ -340,11 +340,18 @@ N 3170 170 3200 170 {lab=VSS}
 N 3200 170 3200 400 {lab=VSS}
 N 3250 60 3250 200 {lab=FO}
 N 3250 200 3280 200 {lab=FO}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MF2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {trips near 0.1 V on FO} 3360 240 0 0 0.15 0.15 {}
-N 3320 230 3320 400 {lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 200 0 0 {name=MF2 w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {trips near 0.1 V on FO} 3360 180 0 0 0.15 0.15 {}
+N 3320 230 3320 260 {lab=F2S}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 290 0 0 {name=MF2C w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {foot, cuts MF2 leakage in power-down} 3360 320 0 0 0.15 0.15 {}
+N 3320 320 3320 400 {lab=VSS}
+N 3280 290 3220 290 {lab=PDB}
+C {devices/lab_pin.sym} 3220 290 0 0 {name=lf90 sig_type=std_logic lab=PDB}
+N 3320 290 3350 290 {lab=VSS}
 N 3320 200 3350 200 {lab=VSS}
-N 3350 200 3350 400 {lab=VSS}
+N 3350 200 3350 290 {lab=VSS}
+N 3350 290 3350 400 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=MFS w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {FO2 pull-up, eight IBCLAMP} 3370 -340 0 0 0.15 0.15 {}
 N 3320 -400 3320 -330 {lab=VSTORE}
@@ -385,3 +392,30 @@ C {sg13g2_pr/cap_cpara.sym} 3600 60 0 0 {name=CWC model=cparasitic C=2f spicepre
 T {wire estimate} 3610 40 0 0 0.15 0.15 {}
 N 3600 0 3600 30 {lab=CLAMPING}
 N 3600 90 3600 400 {lab=VSS}
+N 3700 -400 4000 -400 {lab=VSTORE}
+N 3700 400 4000 400 {lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3850 -200 0 0 {name=MFIP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PD inverter for the MF2 foot} 3780 -300 0 0 0.15 0.15 {}
+N 3870 -400 3870 -230 {lab=VSTORE}
+N 3870 -200 3900 -200 {lab=VSTORE}
+N 3900 -200 3900 -400 {lab=VSTORE}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3850 200 0 0 {name=MFIN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3870 230 3870 400 {lab=VSS}
+N 3870 200 3900 200 {lab=VSS}
+N 3900 200 3900 400 {lab=VSS}
+N 3830 -200 3800 -200 {lab=PD}
+N 3800 -200 3800 0 {lab=PD}
+N 3800 0 3800 200 {lab=PD}
+N 3800 200 3830 200 {lab=PD}
+N 3800 0 3760 0 {lab=PD}
+C {devices/lab_pin.sym} 3760 0 0 0 {name=lf91 sig_type=std_logic lab=PD}
+N 3870 -170 3870 0 {lab=PDB}
+N 3870 0 3870 170 {lab=PDB}
+N 3870 0 3940 0 {lab=PDB}
+N 3940 0 4000 0 {lab=PDB}
+C {devices/lab_wire.sym} 3990 0 3 0 {name=lw90 sig_type=std_logic lab=PDB}
+C {sg13g2_pr/cap_cpara.sym} 3940 60 0 0 {name=CWPDB model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 3950 40 0 0 0.15 0.15 {}
+N 3940 0 3940 30 {lab=PDB}
+N 3940 90 3940 400 {lab=VSS}
+C {devices/lab_wire.sym} 3320 245 3 0 {name=lw92 sig_type=std_logic lab=F2S}

@@ -138,7 +138,8 @@ bpin18    guide18  pin18    i = exp(v(pinctl2)) * (v(guide18) - v(pin18))
 lpin18    pin18    xdet.xcmp.nt 1e15
 
 * The clamping flag's comparator flips once in the level search, and its
-* stage nodes are pinned the same way
+* stage nodes are pinned the same way. FO2's foot node needs a pin too, or
+* two tt runs on 1 nF fall back to a transient operating point.
 vguide19  guide19  0        dc 0.3
 bpin19    guide19  pin19    i = exp(v(pinctl2)) * (v(guide19) - v(pin19))
 lpin19    pin19    xota.fo  1e15
@@ -150,6 +151,10 @@ lpin20    pin20    xota.fo2 1e15
 vguide21  guide21  0        dc 0.15
 bpin21    guide21  pin21    i = exp(v(pinctl2)) * (v(guide21) - v(pin21))
 lpin21    pin21    xota.fa  1e15
+
+vguide22  guide22  0        dc 0.01
+bpin22    guide22  pin22    i = exp(v(pinctl2)) * (v(guide22) - v(pin22))
+lpin22    pin22    xota.f2s 1e15
 
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
@@ -169,7 +174,7 @@ lpin21    pin21    xota.fa  1e15
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]
-set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.fo xota.fo2 xota.fa )
+set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.fo xota.fo2 xota.fa xota.f2s )
 
 * ----------------------------------------------------------------------------
 * Level search

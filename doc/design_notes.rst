@@ -1076,6 +1076,81 @@ step of 0.1 us. At 50 ns and at 0.2 us it reaches its end with the same
 levels within 0.03 mV (1.06359 V at PGOOD's rise, schematic). The bench
 now runs at 50 ns.
 
+3.29 Clamping flag as a level on TAP_CLAMP
+------------------------------------------
+
+The replica flag of 3.26 and 3.27 read MCL's current, which the edge booster
+also raises on any fast rise, so CLAMPING rose far below the clamp level.
+The flag is now a comparator in clamp_ota. A pMOS pair (MFA on TAP_CLAMP,
+MFB on the filtered VREF, 0.5 and 0.52 um by 1 um) on a tail of four
+IBCLAMP drives an nMOS mirror, and the mirror output FO drives MF2 against
+a pull-up of eight IBCLAMP, followed by an hv inverter. The tail is cut by
+an hv header while PD is high, FO is then held low and CLAMPING is low.
+The level sits below the clamp by the pair's width ratio, the trip of MF2
+and the clamp amplifier's own offset, which is about 4 mV at the tap at tt.
+
+The flag bench ramps the store at 0.5 mV/us through the flag and the clamp
+and back, takes the clamp level at 1 uA in MCL, and times each edge from
+the store passing the static level at 40 mV/us (fall) and at 2 mV/us
+(rise). The attempts are given in the following table (copies of the flag
+bench, schematic, levels below the clamp in mV as rise / fall, delays in us
+as fall / rise). Attempts 1 and 2 ran an earlier timing of the bench.
+
+====  ==================================================  ===========================  ===========================  ===========================
+Try   Flag                                                tt                           slow_cold                    fast_hot
+====  ==================================================  ===========================  ===========================  ===========================
+1     tail 3 IBCLAMP, pair 1 and 1.2 um by 2 um, mirror   27.8 / 35.5, 2.24 / 1.88     not run                      not run
+      4 um long, MF2 1 um by 1 um, pull-up 4 um by 4 um
+2     equal pair, pull-up 1 um by 1 um                    12.1 / 18.0, rise 1.89       19.8 / 29.5, 5.15 / 3.26     not run
+3     as 2 with an hv MF2                                 no edge                      not run                      not run
+4     as 2 with MF2 0.3 um by 0.5 um                      not run                      17.8 / 22.0, 2.52 / 2.10     not run
+5     as 4 with 3 fF of MIM from CLAMPING to FO           not run                      16.0 / 22.2, 3.28 / 3.90     not run
+6     tail 5 IBCLAMP, pair 0.5 um by 1 um, mirror 1 um    9.4 / 11.1, 0.92 / 0.58      19.3 / 21.4, 1.85 / 0.68     not run
+7     as 6 with MFB 0.52 um, pull-up 2 um by 1 um         10.9 / 12.6, 0.84 / 0.53     21.6 / 23.6, 1.59 / 0.59     no edge
+8     as 7 with the mirror 4 um long                      13.2 / 15.3, 1.00 / 0.59     22.9 / 25.5, 1.88 / 0.95     3.2 / 3.9, 0.32 / 1.07
+9     as 8 with an nMOS diode limiting FO                 not run                      no edge                      not run
+10    as 8, tail 4 IBCLAMP, hv foot under MF2             12.3 / 14.8, 1.07 / 0.75     22.1 / 25.2, 2.03 / 1.30     -1.0 / -0.7, 0.19 / 1.22
+11    as 10 with MF2 0.6 um wide                          not run                      23.1 / 28.2, 2.43 / 1.69     4.2 / 5.1, 0.38 / 1.25
+12    as 10 with MF2 1 um wide (as drawn)                 14.0 / 19.3, 1.49 / 1.43     23.4 / 30.8, 2.94 / 2.18     12.6 / 14.0, 0.52 / 1.29
+====  ==================================================  ===========================  ===========================  ===========================
+
+Attempt 8 raised iq_active at tt by 5.1 nA and iq_pd at fast_hot from
+58.7 to 61.8 nA (iq bench, schematic). Its tail was five IBCLAMP, and MF2,
+an lv nMOS with VSTORE on its drain, leaked about 3 nA at fast_hot with PD
+high. The tail is now four IBCLAMP, and an hv nMOS foot (MF2C) under MF2 is
+turned off by an hv inverter of PD, so iq_pd reads 58.7 nA again.
+
+The flag's nodes move on a few nA. On a store rising at 2 mV/us the tap
+moves 0.67 mV/us, so the pair's imbalance grows slowly, and FO and FO2 must
+each swing several hundred mV before the inverter trips. A wider MF2 brings
+FO's trip down, which moves the level at fast_hot from the clamp level to
+about 13 mV below it, but its gate and Miller capacitance slow the flag at
+slow_cold. The level also follows the clamp amplifier's offset, which moves
+by about 3 mV at the tap between tt and fast_hot, so the level spans 12.6 to
+30.8 mV below the clamp over the three corners, against a window of 15 mV.
+The rows flag_fall_level (slow_cold) and both delay rows stay open.
+
+3.30 Bleed at 20 uA
+-------------------
+
+The bleed drew 50 uA at 1.2 V, while the search is sized for 20 uA (7.4).
+Its rppd is now 230 um long instead of 88 um, and the bleed bench reads
+19.9, 18.2 and 21.9 uA at tt, slow_cold and fast_hot (schematic).
+
+3.31 Stability runs at the flag's trip
+-------------------------------------
+
+With the flag of 3.29 the stability bench first gave no figure in two tt
+runs on 1 nF, where the pinned operating point at the level failed. The
+foot node F2S under MF2 is now pinned like the flag's other nodes, and
+every tt and fast_hot run gives a figure. At slow_cold the 100 nA level
+(1.1672 V) lies within about 2 mV of the flag's rise, and both 100 nA runs
+still give no figure: the release of the pins at the level fails gmin and
+source stepping, and the operating point then leaves MCL at 0.6 pA with
+50 uA in a pin. A copy of the bench with the flag cut by its PD input gave
+no figure in any of the six slow_cold runs, and was dropped.
+
+
 4. Load switch and wake
 =======================
 

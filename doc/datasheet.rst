@@ -29,7 +29,7 @@ The block diagram below shows the signal path and the shared divider.
                  [bank]    | rect, 2 stages +-- VSTORE --+-- [MSW hv PMOS] -- VOUT
    RFN --[ coil ]--+- RF- -+----------------+     |      |        ^ PGOOD and not PD
                  MATCH[2:0]                       |   [MCL hv NMOS] <-- clamp OTA <-- TAP_CLAMP, VREF
-                                                  |      BLEED --> sink    CLAMPING <-- MCL replica
+                                                  |      BLEED --> sink    CLAMPING <-- level comparator
                  divider (rhigh + MIM, TRIM[3:0] at the top) -- TAP_FALL, TAP_RISE -- comparator -- PGOOD
                                                   |        reference (VREF, bias, BGOOD)      PD --+
 
@@ -48,8 +48,8 @@ PGOOD       out        rises at 1.1 V, falls at 0.95 V, low while PD is high
 PD          in         power down, high active, static
 TRIM[3:0]   in         threshold trim, static, code 8 is mid-scale
 MATCH[2:0]  in         shunt bank code, static or driven by the search logic
-BLEED       in         switches a sink of about @@BLEED@@ onto VSTORE while high
-CLAMPING    out        high while the clamp sinks more than about @@FLAG@@
+BLEED       in         switches a sink of about 20 uA onto VSTORE while high
+CLAMPING    out        high above a level 12 to 31 mV below the clamp's, low with PD
 VSS                    ground and substrate
 ==========  =========  ==========================================================
 

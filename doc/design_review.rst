@@ -372,12 +372,13 @@ through d_cosim around the envelope model fitted at tt) that covers it.
      - The count depends on the flag's hysteresis and lag on 1 uF, and on the
        load's slope on 1 nF.
      - medium
-     - CLAMPING is a level comparator on TAP_CLAMP about 15 mV below the
-       clamp level, not MCL's current, which the edge booster also drives
-       on any rise above 2 mV/us (design note 7.7). The model carries the
-       same flag.
-     - ``flag`` bench (level and delays); ``logic`` open_1n against
-       open_1u (the same ranking on both stores).
+     - CLAMPING is a level comparator on TAP_CLAMP, 12.6 to 30.8 mV below
+       the clamp level over the corners, not MCL's current, which the edge
+       booster also drives on any rise above 2 mV/us (design notes 7.7 and
+       3.29). The model carries the same flag at 15 mV. Its delays of up to
+       2.9 us are open (``signoff/pending``).
+     - ``flag`` bench (levels and delays at every corner); ``logic``
+       open_1n against open_1u (the same code on both stores).
    * - L8
      - Codes tried from 0 to 7 with ties going to the lower code move the
        search off MATCH_PIN on noise.

@@ -35,8 +35,8 @@ The macro's pins are listed in the following table.
 | PD         | in        | power down, high active, static                               |
 | TRIM[3:0]  | in        | threshold trim, static, code 8 is mid-scale                   |
 | MATCH[2:0] | in        | shunt bank code, static                                       |
-| BLEED      | in        | bleed request, sinks about 50 uA from VSTORE while high       |
-| CLAMPING   | out       | high while the clamp sinks more than about 1 uA               |
+| BLEED      | in        | bleed request, sinks about 20 uA from VSTORE while high       |
+| CLAMPING   | out       | high above a level 12 to 31 mV below the clamp's, low with PD |
 | VSS        |           | ground and substrate                                          |
 
 Static inputs are tied to VSTORE or VSS. BLEED and CLAMPING serve the

@@ -124,7 +124,7 @@ rf-step: build
 # the first misses a row, so that every figure is printed.
 crossings: build
 	@status=0; \
-	signoff sim $(CROSSINGS) match rect thr stab wake iq switch \
+	signoff sim $(CROSSINGS) match rect thr stab wake iq switch bleed flag \
 	    --corner $(CROSSED) -j 2 --out build/signoff/crossings || status=1; \
 	signoff sim $(CROSSINGS) iq switch \
 	    --corner fast_hot_low -j 2 --out build/signoff/crossings_low || status=1; \

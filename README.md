@@ -199,7 +199,12 @@ following table.
 | crossing_iq_active (1.0 V) | 334.1 nA | ss, bcs | at most 500 | met |
 | crossing_iq_pd (1.0 V) | 40.98 nA, and 54.16 nA at ff 70 C with VSTORE 1.0 V | ff, wcs | at most 50 | missed at 1.0 V on ff 70 C bcs |
 | crossing_clamp_pm | 32.8 deg where measured; no figure in 18 of 36 runs | sf, 70 C, 1 nF, 300 uA | at least 45 | missed |
+| bleed_on, bleed_off | 17.99 to 22.13 uA, 0.015 nA | ff wcs, ss bcs / ff wcs | 15 to 25 uA / at most 1 nA | met |
+| flag_rise_level, flag_fall_level | 11.6 to 18.8 mV, 14.4 to 25.8 mV below the clamp | sf 70 C / ss bcs | 10 to 25 mV | fall level missed at ss bcs |
+| flag_fall_delay, flag_rise_delay | 0.61 to 1.88 us, 0.05 to 2.55 us | sf 0 C / ss bcs | at most 1 us | missed at four of six |
 
+The bleed and flag rows were run the same way on commit b840f6b with the
+level comparator (`signoff sim signoff/runs/crossings.toml flag bleed`).
 The power-down current misses where iq_pd misses at fast_hot, and for the
 same reason (design notes 2.13 and 3.16). The stability bench starts its
 operating point from guide voltages taken at tt, which do not converge at

@@ -19,7 +19,7 @@ set quiet_levels {1.0 1.15}
 set clamp_steps  {-0.02 -0.01 0.0 0.01 0.02 0.04 0.06 0.08}
 set check_codes  {0 8 15}
 set fit_codes    {0 15}
-set edge_slopes  {0.5 1.5 2 2.5 3 5 7 10}
+set edge_slopes  {0.5 1.5 2 2.5 3 5 10}
 set edge_levels  {0.85 1.03}
 set cold_store   1e-9
 set cold_stop    4e-3
@@ -28,8 +28,9 @@ set cold_stop    4e-3
 # Transistor runs
 # ----------------------------------------------------------------------------
 
-# Front end alone at a held VSTORE. A short run serves the code sweep, as in
-# the match search; the rest run as long as a held point of a minimum row.
+# Front end alone at a held VSTORE. Short runs, as in the match search, serve
+# the code sweep and the extra levels, and the fit gives them a scale of
+# their own against the reference's held points.
 proc front_current {header base name settings} {
     set run [dict merge $base [dict create title $name] $settings]
     spice::figure [ladder_run front $header $name $run] inet
@@ -92,9 +93,9 @@ proc extra_points {header base best} {
         lassign $setting code vstore pin_dbm
         set name [format "extra_%d_%04d_%d" $code [expr {round($vstore * 1e3)}] [expr {-$pin_dbm}]]
         set current [front_current $header $base $name [dict create match $code \
-            pin_dbm $pin_dbm freq 2.45e9 vstart $vstore tstop $::short_time]]
+            pin_dbm $pin_dbm freq 2.45e9 vstart $vstore tstop $::search_time]]
         lappend data [dict create code $code vstore $vstore pin_dbm $pin_dbm \
-            freq 2.45e9 current $current short 0]
+            freq 2.45e9 current $current short 1]
     }
     return $data
 }

@@ -83,7 +83,7 @@ corners (sf, fs, passives against transistors) were run once outside CI
 
 Every row of the sign-off configuration is listed in the following table,
 with its limit and the figure nearest to failing over every corner and
-mismatch sample. The figures come from @@RUN@@ (``signoff run
+mismatch sample. The figures come from the ``.ci/run`` of commit 97db081 (``signoff run
 signoff/rivwake.toml``). The view names what was simulated: the extracted
 rectifier and match bank inside otherwise schematic decks, the schematics
 with estimated wire loads, the envelope model, the RTL, or the flow's
@@ -140,7 +140,7 @@ and then measure at the corner's temperature.
 
 The rising threshold at code 8, before any trim, is listed in the following
 table for the 20 mismatch samples of the ``thr`` bench at each corner's
-process, measured at 27 C by the trim search's first ramp in @@RUN@@. The
+process, measured at 27 C by the trim search's first ramp in the ``.ci/run`` of commit 97db081. The
 trim's range of 16 codes of 22 mV covers it at every corner.
 
 .. include:: untrimmed_spread.rst
@@ -165,29 +165,6 @@ rated 100 kOhm load, where four codes give less current than the load and
 never recover. It works while the excess current at the clamp level lies
 between about 3 uA and the bleed current, and keeps MATCH_PIN outside that
 range.
-
-9. Curves
-=========
-
-The curves below are drawn by ``doc/plots.py`` from @@RUN@@. Lines are the
-envelope model fitted at each corner, markers the transistors.
-
-.. image:: plot_power.png
-
-.. image:: plot_trim.png
-
-.. image:: plot_clamp.png
-
-The drawn core, the rectifier and the match bank, is shown below.
-
-.. image:: layout_rect.png
-
-.. image:: layout_capbank.png
-
-10. Open items
-==============
-
-@@OPEN@@
 
 8. Envelope model
 =================
@@ -216,10 +193,61 @@ whose available power and frequency are parameters. It reads as follows:
 
 The ``model`` bench fits every parameter at the corner it runs at, from
 transistor runs of that corner that it makes itself: the held points of its
-own VOUT reference, every bank code in short front-end runs at 2.45 GHz and
-the best code's neighbours at 2.40 and 2.50 GHz, the open bank at 0.3 and
-0.6 V, the best code at -14 dBm, the core's quiescent and clamp currents at
-held levels, the core on VSTORE ramps of 0.5 to 10 mV/us for the booster,
-and the rising thresholds at codes 0 and 15. The defaults in the file are
-the fit at tt. The fit of the rectifier between -14 and -10 dBm is known
-within about 10 % (``tests/fit.test``).
+own VOUT reference, short front-end runs of every bank code at 2.45 GHz, of
+the best code's neighbours at 2.40 and 2.50 GHz, of the open bank at 0.3
+and 0.6 V and of the best code at 0.6 V and at -14 dBm, the core's
+quiescent and clamp currents at held levels, the core on VSTORE ramps of
+0.5 to 10 mV/us for the booster, and the rising thresholds at codes 0
+and 15. The defaults in the file are the fit at tt. Between -14 and
+-10 dBm the rectifier's fit is known within about 10 %
+(``tests/fit.test``), and below -14 dBm the model extrapolates.
+
+9. Curves
+=========
+
+The curves below are drawn by ``doc/plots.py`` from the ``.ci/run`` of commit 97db081. Lines are the
+envelope model fitted at each corner, markers the transistors.
+
+.. image:: plot_power.png
+
+.. image:: plot_trim.png
+
+.. image:: plot_clamp.png
+
+The drawn core, the rectifier and the match bank, is shown below.
+
+.. image:: layout_rect.png
+
+.. image:: layout_capbank.png
+
+10. Open items
+==============
+
+The rows below are missed or give no figure in the ``.ci/run`` of commit
+97db081 and stand in ``signoff/pending`` with their attempts. Of the specification's binding
+rows only the power-down current is missed. ``clamp_pm`` is the locked
+stability row of the clamp loop, and the flag rows are the project's own.
+
+- ``iq_pd``: 58.7 nA with PD high at fast_hot against 50 nA. The reference
+  and the clamp amplifier draw about 22 and 20 nA there against their
+  8 nA budgets (design notes 2.13 and 3.16).
+- ``clamp_pm``: 4 of 18 runs miss 45 deg, all on 1 nF: 30.1 deg at tt
+  and 300 uA, 34.7 and 43.2 deg at slow_cold (10 and 300 uA) and 39.9 deg
+  at fast_hot (10 uA). Both 100 nA runs at slow_cold give no figure,
+  because that level sits within about 2 mV of the clamping flag's trip,
+  so the table above shows none. Every 1 uF run has 78 deg or more. On
+  1 nF the ripple bench shows no sustained oscillation at any feed
+  (0.127 mV peak to peak at most). The attempts are in design notes 3.15
+  and 3.23, and 3.31 covers the runs without a figure.
+- ``flag_fall_level``, ``flag_fall_delay`` and ``flag_rise_delay``: the
+  clamping flag falls up to 31 mV below the clamp level and takes up to
+  3 us to follow the store (design note 3.29). Each of the search's trial
+  counts then carries the two delays, about the same for every code.
+- At the crossed corners the stability bench gives no figure at sf 0 C,
+  fs 0 C and ss with bcs passives, and the power-down current misses at
+  ff 70 C with VSTORE at 1.0 V (README section 5.2).
+
+The stretch rows are printed and gate nothing: VSTORE at -18 dBm gives no
+figure, because its level lies below 0.5 V where the core is out of its
+state, and the 33 uW match budget at 2.45 GHz is missed at tt and
+slow_cold.

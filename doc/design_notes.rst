@@ -108,7 +108,7 @@ held level is one the store reaches after start-up, so the reference is
 up there.
 
 1.11 Front-end runs over the CPU budget
---------------------------------------
+---------------------------------------
 
 With every held point's front end run for 1 us, the RF benches spent about
 50 of CI's 177 CPU-minutes in front-end runs. The front end is bound by its
@@ -982,7 +982,7 @@ fast_hot then reach their end at the 0.5 us first step, with the same
 levels within 0.01 mV, in half the time.
 
 3.25 Edge booster holds the store back after a fast rise
--------------------------------------------------------
+--------------------------------------------------------
 
 The whole chain stepped to -5 dBm on 1 nF from 1.0725 V at tt (rf-step,
 100 kOhm on VOUT, extracted core) rose at about 70 mV/us to 1.1533 V and
@@ -1138,7 +1138,7 @@ Its rppd is now 230 um long instead of 88 um, and the bleed bench reads
 19.9, 18.2 and 21.9 uA at tt, slow_cold and fast_hot (schematic).
 
 3.31 Stability runs at the flag's trip
--------------------------------------
+--------------------------------------
 
 With the flag of 3.29 the stability bench first gave no figure in two tt
 runs on 1 nF, where the pinned operating point at the level failed. The

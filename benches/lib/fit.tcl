@@ -214,11 +214,11 @@ proc fit::rectifier {points best} {
         }
     }
 
-    # Thevenin line at each power of the best code's held points
+    # Thevenin line at each power of the best code, short runs included
     set lines [dict create]
     foreach point $points {
         dict with point {}
-        if {$code == $best && !$short && $vstore >= 0.9 && $freq == 2.45e9} {
+        if {$code == $best && $vstore >= 0.9 && $freq == 2.45e9} {
             dict lappend lines $pin_dbm $vstore $current
         }
     }

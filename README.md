@@ -17,7 +17,7 @@ runs from VSTORE, so the macro has no supply pin.
                [bank]    │ rect, 2 stages ├── VSTORE ──┬── [MSW hv PMOS] ── VOUT
  RFN ──[ coil ]──┴─ RF- ─┴───────────────┘     │       │        ^ PGOOD and not PD
                  MATCH[2:0]                    │    [MCL hv NMOS] <── clamp_ota <── TAP_CLAMP, VREF
-                                               │
+                                               │    BLEED ──> sink     CLAMPING <── level comparator
                  divider (rhigh + MIM, TRIM[3:0] at the top) ── TAP_FALL, TAP_RISE ── comparator ── PGOOD
                                                │        vref (VREF, bias, BGOOD)           PD ──┘
 ```

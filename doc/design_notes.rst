@@ -1486,6 +1486,11 @@ synchroniser resolves its input to one level.
 7.4 Trials that drop PGOOD under a load
 ---------------------------------------
 
+These runs used the first plant, the model's placeholder defaults with
+g_open raised to 168.5 and a 240 kOhm load in ``loaded_1n``. The present
+``loaded_1n`` runs the rated 100 kOhm on the plant fitted at tt and does
+not lose PGOOD (lowest store 1.028 V).
+
 In ``loaded_1n`` (1 nF, 240 kOhm on VOUT, about 5 uA of load at 1.2 V) the
 codes that give less current than the load pull the store from CLAMPING's
 fall at 1.161 V to 0.94 V, and PGOOD falls three times. The bleed takes
@@ -1500,7 +1505,7 @@ been changed in the logic. Cutting the bleed in the clamp at a second
 level below the flag would bound the first part.
 
 The bench models the 20 uA bleed that the search is sized for. A copy of
-the bench with the model's default bleed of 24 kOhm (50 uA at 1.2 V) still
+the bench with the model's first default bleed of 24 kOhm (50 uA at 1.2 V) still
 ends on code 4 in ``open_1n`` and ``open_1u``, but in ``open_1n`` the store
 falls to 0.887 V with no load and PGOOD falls. The clamp's bleed must
 therefore stay near 20 uA for 1 nF stores.

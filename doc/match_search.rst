@@ -117,7 +117,10 @@ ended since reset. It does not need an edge of PGOOD.
 - PGOOD falling during a search releases BLEED, marks the code under trial
   as saturated and returns MATCH to the best code. The search resumes with
   the next code at step 1 once PGOOD is high again. After three such falls
-  the search ends on the best code so far.
+  the search ends on the best code so far. A fall that a poor code causes
+  late in its count can arrive after MATCH has returned to the best code,
+  and is then charged to the next code, which is left untried. The bench
+  meets this only with loads beyond the rated one (design note 7.4).
 - Where CLAMPING never comes (input power too low for the clamp), the logic
   waits at step 1 under MATCH_PIN and never bleeds.
 - AUTO falling releases BLEED, returns MATCH to MATCH_PIN and clears the

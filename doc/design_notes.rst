@@ -740,6 +740,14 @@ and reaching 8 nA needs a core unit of about 1.5 nA there, with R1 near
 90 MOhm and the comparator's bias copies tripled to keep IBCMP. That has not
 been done, and the row stays open.
 
+Three attempts on iq_pd are recorded, all with the iq bench at fast_hot,
+1.15 V and PD high (schematic): the comparator and its logic moved behind
+an hv header cut by PD (2.13), kept, which leaves the comparator a share of
+0.7 nA; the bias-good pull-down in the clamp made hv (above), kept; and
+IBCLAMP halved, not kept for the surge peak at slow_cold (above). Later
+changes to the clamping flag that raised iq_pd were undone (3.26, 3.29).
+The row reads 58.7 nA.
+
 3.17 Store parked at the rising threshold
 -----------------------------------------
 

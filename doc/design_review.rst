@@ -56,9 +56,10 @@ that now covers it. A bench named here is a signoff bench of
      - high
      - Capacitor from VSTORE to the MCL gate, an OTA whose current rises
        when overdriven, gate resting just below threshold.
-     - ``surge``, ``stab`` with the divider in the loop. Every ``stab`` run
-       gives a figure, and six runs on 1 nF miss 45 deg (worst 30.1 deg at
-       tt and 300 uA), so clamp_pm is listed in ``signoff/pending``.
+     - ``surge``, ``stab`` with the divider in the loop. In the ``.ci/run``
+       of commit 97db081 four runs on 1 nF miss 45 deg (worst 30.1 deg at
+       tt and 300 uA) and the two 100 nA runs at slow_cold give no figure,
+       so clamp_pm is listed in ``signoff/pending``.
    * - 5
      - PGOOD asserts before the reference is valid, or keeps a stale high
        across PD.
@@ -97,7 +98,8 @@ that now covers it. A bench named here is a signoff bench of
      - The match-trim search can hang, power-cycle the host and has no reset.
      - high
      - Trials keep PGOOD and VOUT up, saturating counts, reset by bias-good.
-     - Not built yet, listed as ``logic`` in ``signoff/pending``.
+     - ``logic`` bench (cases open_1n, open_1u, loaded_1n and strong_1n)
+       and ``logic_reset``; the search's own review is section 4.
 
 2. Second review
 ================
@@ -150,8 +152,10 @@ table.
      - The clamp level is budgeted with both offsets, and a project row
        samples it.
      - ``clampoff`` (20 mismatch samples at every corner, trim at 27 C,
-       VSTORE at 300 uA of clamp current at most 1.3 V). One sample settled
-       at 1.3036 V at tt, so the row is listed in ``signoff/pending``.
+       VSTORE at 300 uA of clamp current at most 1.3 V). One sample of the
+       first cut settled at 1.3036 V at tt; the clamp of section 3 gives
+       1.2728 V worst (fast_hot, sample 16) in the ``.ci/run`` of commit
+       97db081, and the row is met.
 
 3. Review of the first cut
 ==========================
@@ -297,7 +301,7 @@ fix now in the design and the bench or run that covers it.
        current; ``tests/bracket.test`` (figure never on the passing side,
        outward steps, a level out of reach gives no figure).
 
-2. Match-trim search logic
+4. Match-trim search logic
 ==========================
 
 The search logic's plan (``doc/match_search.rst``) was reviewed in the same

@@ -228,31 +228,15 @@ def plot_power(curves, values, path):
     plt.close(fig)
 
 
-def plot_trim(curves, path):
-    plt, fig, axes = figure("Rising threshold against trim code", "TRIM code",
-                            "Rising threshold (V)")
+def plot_against_schematic(curves, name, path, title, xlabel, ylabel, log=False):
+    plt, fig, axes = figure(title, xlabel, ylabel)
+    if log:
+        axes.set_yscale("log")
     for corner in CORNERS:
-        model = sorted(curves.get(("rise_code", corner, "model"), []))
-        transistors = sorted(curves.get(("rise_code", corner, "transistors"), []))
+        model = sorted(curves.get((name, corner, "model"), []))
+        transistors = sorted(curves.get((name, corner, "transistors"), []))
         if not model or not transistors:
-            raise RuntimeError(f"no threshold curve at {corner}")
-        axes.plot(*zip(*model), "-", color=COLOURS[corner], label=f"model, {corner}")
-        axes.plot(*zip(*transistors), "o", color=COLOURS[corner], markerfacecolor="none",
-                  label=f"schematic, {corner}")
-    axes.legend(fontsize=7)
-    fig.savefig(path)
-    plt.close(fig)
-
-
-def plot_clamp(curves, path):
-    plt, fig, axes = figure("Current drawn with PD high and RF off", "VSTORE (V)",
-                            "Current (A)")
-    axes.set_yscale("log")
-    for corner in CORNERS:
-        model = sorted(curves.get(("clamp_draw", corner, "model"), []))
-        transistors = sorted(curves.get(("clamp_draw", corner, "transistors"), []))
-        if not model or not transistors:
-            raise RuntimeError(f"no clamp curve at {corner}")
+            raise RuntimeError(f"no {name} curve at {corner}")
         axes.plot(*zip(*model), "-", color=COLOURS[corner], label=f"model, {corner}")
         axes.plot(*zip(*transistors), "o", color=COLOURS[corner], markerfacecolor="none",
                   label=f"schematic, {corner}")
@@ -269,8 +253,12 @@ def main(argv):
     curves = read_curves(spec)
     values = read_values(spec)
     plot_power(curves, values, os.path.join(output, "plot_power.png"))
-    plot_trim(curves, os.path.join(output, "plot_trim.png"))
-    plot_clamp(curves, os.path.join(output, "plot_clamp.png"))
+    plot_against_schematic(curves, "rise_code", os.path.join(output, "plot_trim.png"),
+                           "Rising threshold against trim code", "TRIM code",
+                           "Rising threshold (V)")
+    plot_against_schematic(curves, "clamp_draw", os.path.join(output, "plot_clamp.png"),
+                           "Current drawn with PD high and RF off", "VSTORE (V)",
+                           "Current (A)", log=True)
     with open(os.path.join(output, "untrimmed_spread.rst"), "w") as handle:
         handle.write(spread_table(untrimmed_rises(spec)))
     if len(argv) == 5:

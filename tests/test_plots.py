@@ -87,5 +87,29 @@ class Worst(unittest.TestCase):
             plots.read_rows("/nonexistent/signoff/nokit.toml")
 
 
+class Curves(unittest.TestCase):
+    def curves(self):
+        found = {}
+        for corner in plots.CORNERS:
+            found[("rise_code", corner, "model")] = [(code, 1.0 + 0.02 * code) for code in range(16)]
+            found[("rise_code", corner, "transistors")] = [(0, 1.0), (8, 1.16), (15, 1.3)]
+        return found
+
+    def test_complete_set_draws(self):
+        with tempfile.TemporaryDirectory() as output:
+            path = os.path.join(output, "trim.png")
+            plots.plot_against_schematic(self.curves(), "rise_code", path, "Threshold",
+                                         "TRIM code", "Rising threshold (V)")
+            self.assertGreater(os.path.getsize(path), 0)
+
+    def test_missing_corner_fails(self):
+        curves = self.curves()
+        del curves[("rise_code", "slow_cold", "transistors")]
+        with tempfile.TemporaryDirectory() as output:
+            with self.assertRaises(RuntimeError):
+                plots.plot_against_schematic(curves, "rise_code", os.path.join(output, "trim.png"),
+                                             "Threshold", "TRIM code", "Rising threshold (V)")
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -83,7 +83,7 @@ corners (sf, fs, passives against transistors) were run once outside CI
 
 Every row of the sign-off configuration is listed in the following table,
 with its limit and the figure nearest to failing over every corner and
-mismatch sample. The figures come from the ``.ci/run`` of commit 97db081 (``signoff run
+mismatch sample. The figures come from the ``.ci/run`` of commit 3c38ea0 (``signoff run
 signoff/rivwake.toml``). The view names what was simulated: the extracted
 rectifier and match bank inside otherwise schematic decks, the schematics
 with estimated wire loads, the envelope model, the RTL, or the flow's
@@ -140,7 +140,7 @@ and then measure at the corner's temperature.
 
 The rising threshold at code 8, before any trim, is listed in the following
 table for the 20 mismatch samples of the ``thr`` bench at each corner's
-process, measured at 27 C by the trim search's first ramp in the ``.ci/run`` of commit 97db081. The
+process, measured at 27 C by the trim search's first ramp in the ``.ci/run`` of commit 3c38ea0. The
 trim's range of 16 codes of 22 mV covers it at every corner.
 
 .. include:: untrimmed_spread.rst
@@ -205,7 +205,7 @@ and 15. The defaults in the file are the fit at tt. Between -14 and
 9. Curves
 =========
 
-The curves below are drawn by ``doc/plots.py`` from the ``.ci/run`` of commit 97db081. Lines are the
+The curves below are drawn by ``doc/plots.py`` from the ``.ci/run`` of commit 3c38ea0. Lines are the
 envelope model fitted at each corner, markers the transistors.
 
 .. image:: plot_power.png
@@ -224,7 +224,7 @@ The drawn core, the rectifier and the match bank, is shown below.
 ==============
 
 The rows below are missed or give no figure in the ``.ci/run`` of commit
-97db081 and stand in ``signoff/pending`` with their attempts. Of the specification's binding
+3c38ea0 and stand in ``signoff/pending`` with their attempts. Of the specification's binding
 rows only the power-down current is missed. ``clamp_pm`` is the locked
 stability row of the clamp loop, and the flag rows are the project's own.
 

@@ -57,7 +57,7 @@ that now covers it. A bench named here is a signoff bench of
      - Capacitor from VSTORE to the MCL gate, an OTA whose current rises
        when overdriven, gate resting just below threshold.
      - ``surge``, ``stab`` with the divider in the loop. In the ``.ci/run``
-       of commit 97db081 four runs on 1 nF miss 45 deg (worst 30.1 deg at
+       of commit 3c38ea0 four runs on 1 nF miss 45 deg (worst 30.1 deg at
        tt and 300 uA) and the two 100 nA runs at slow_cold give no figure,
        so clamp_pm is listed in ``signoff/pending``.
    * - 5
@@ -155,7 +155,7 @@ table.
        VSTORE at 300 uA of clamp current at most 1.3 V). One sample of the
        first cut settled at 1.3036 V at tt; the clamp of section 3 gives
        1.2728 V worst (fast_hot, sample 16) in the ``.ci/run`` of commit
-       97db081, and the row is met.
+       3c38ea0, and the row is met.
 
 3. Review of the first cut
 ==========================

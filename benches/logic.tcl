@@ -26,10 +26,6 @@ set release    3e-6
 set settle     10e-6
 set vstart     1.19
 
-# The plant is the model with its defaults, the model bench's fit at tt,
-# and the 20 uA bleed that the search is sized for
-set plant {}
-
 # name, store, power (dBm), carrier (Hz), VOUT load, MATCH_PIN, run (s),
 # and the times at which AUTO falls and rises again, if it does
 set all_cases {
@@ -54,13 +50,6 @@ if {[info exists env(LOGIC_CASES)]} {
 # ----------------------------------------------------------------------------
 # Compiled parts
 # ----------------------------------------------------------------------------
-
-proc read_file {path} {
-    set file [open $path]
-    set text [read $file]
-    close $file
-    return $text
-}
 
 proc compile {output top sources} {
     file mkdir [file dirname $output]
@@ -105,10 +94,7 @@ proc source_line {name node level} {
 }
 
 proc case_deck {image params store load pin stop auto} {
-    set card ".model env rivwake_env"
-    dict for {key value} $params {
-        append card " $key=$value"
-    }
+    set card [fit::card env $params]
     set high $::logic_high
     set threshold [expr {$high / 2}]
     set lines [list "* rivwake match-trim search, model plant" $card \
@@ -182,7 +168,7 @@ proc case_deck {image params store load pin stop auto} {
 # d_cosim only warns when Icarus cannot load the image or the port counts
 # differ, and the run then goes on with the logic's outputs held low.
 proc cosim_ran {log} {
-    set text [read_file $log]
+    set text [spice::text $log]
     if {[regexp -line {^.*(mismatched XSPICE/co-simulator|Unable to open).*$} $text line]} {
         error "logic: $log: $line"
     }
@@ -202,7 +188,7 @@ proc check {name passed message} {
 
 proc run_case {image defaults case} {
     lassign $case name store dbm freq load pin stop auto
-    set params [dict merge $defaults $::plant [dict create pin_dbm $dbm freq $freq]]
+    set params [dict merge $defaults [dict create pin_dbm $dbm freq $freq]]
     set excesses [logic::excesses $params $load]
     set level [logic::clamp_level $params]
     set bleed [expr {$level / [dict get $params r_bleed]}]
@@ -210,10 +196,9 @@ proc run_case {image defaults case} {
     puts "logic: $name: excess at [format %.4f $level] V by code (uA):\
         [lmap value $excesses {format %.2f [expr {1e6 * $value}]}]"
 
-    set deck_params [dict merge $::plant [dict create pin_dbm $dbm freq $freq]]
     set start [clock milliseconds]
     set figures [spice::run [file join $::work $name] $name \
-        [case_deck $image $deck_params $store $load $pin $stop $auto]]
+        [case_deck $image [dict create pin_dbm $dbm freq $freq] $store $load $pin $stop $auto]]
     puts "logic: $name: ngspice took [expr {([clock milliseconds] - $start) / 1000.0}] s"
     cosim_ran [file join $::work $name $name.log]
 
@@ -263,7 +248,7 @@ proc logic_bench {} {
     check reset [expr {[dict get $reset reset_wrong] == 0}] \
         "[dict get $reset reset_wrong] resets left MATCH off MATCH_PIN or BLEED or DONE high"
 
-    set defaults [logic::model_defaults [read_file $::model_va]]
+    set defaults [logic::model_defaults [spice::text $::model_va]]
     foreach case $::cases {
         set folder [file join $::work [lindex $case 0]]
         file mkdir $folder

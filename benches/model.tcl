@@ -251,14 +251,6 @@ proc reference_vout {header base} {
 # Model runs
 # ----------------------------------------------------------------------------
 
-proc model_card {name params} {
-    set line ".model $name rivwake_env"
-    dict for {key value} $params {
-        append line " $key=$value"
-    }
-    return $line
-}
-
 # The booster's steep onset stalls the trapezoidal rule on a fast cold
 # start, so the model runs with gear as the transistor benches do
 proc model_head {title} {
@@ -271,7 +263,7 @@ proc model_head {title} {
 # Cold start from 0 V on 1 nF, then VOUT into its load once PGOOD is up
 proc model_start {params match} {
     set lines [model_head "cold start"]
-    lappend lines [model_card env $params]
+    lappend lines [fit::card env $params]
     lappend lines "nenv vstore vout pgood clamping pd match0 match1 match2 bleed 0 env"
     foreach bit {0 1 2} {
         lappend lines [tie match$bit [expr {($match >> $bit) & 1}]]
@@ -296,7 +288,7 @@ proc model_thresholds {params codes} {
     set lines [model_head "thresholds"]
     set names {}
     foreach code $codes {
-        lappend lines [model_card env$code [dict merge $params \
+        lappend lines [fit::card env$code [dict merge $params \
             [dict create pin_dbm -80 trim $code]]]
         lappend lines "vramp$code src$code 0 pwl(0 0.6 4m 1.8)" \
             "rsrc$code src$code vstore$code 0.1" \
@@ -325,10 +317,14 @@ proc model_powers {params match powers} {
     set names {}
     foreach power $powers {
         set tag [expr {round(-$power)}]
-        lappend lines [model_card env$tag [dict merge $params [dict create pin_dbm $power]]]
+        lappend lines [fit::card env$tag [dict merge $params [dict create pin_dbm $power]]]
         foreach load {vout low} {
             set suffix ${load}_$tag
-            lappend lines "nenv$suffix vstore$suffix vout$suffix pgood$suffix clamping$suffix                pd$suffix match0_$suffix match1_$suffix match2_$suffix bleed$suffix 0 env$tag"                 "rpd$suffix pd$suffix 0 1k" "rbleed$suffix bleed$suffix 0 1k"                 "cstore$suffix vstore$suffix 0 $::cold_store"
+            lappend lines \
+                "nenv$suffix vstore$suffix vout$suffix pgood$suffix clamping$suffix\
+                    pd$suffix match0_$suffix match1_$suffix match2_$suffix bleed$suffix 0 env$tag" \
+                "rpd$suffix pd$suffix 0 1k" "rbleed$suffix bleed$suffix 0 1k" \
+                "cstore$suffix vstore$suffix 0 $::cold_store"
             foreach bit {0 1 2} {
                 set level [expr {($match >> $bit) & 1 ? "vstore$suffix" : "0"}]
                 lappend lines "rmatch${bit}_$suffix match${bit}_$suffix $level 1k"
@@ -350,7 +346,7 @@ proc model_powers {params match powers} {
 # Current drawn with PD high and RF off against VSTORE
 proc model_clamp {params} {
     set lines [model_head "clamp"]
-    lappend lines [model_card env [dict merge $params {pin_dbm -80}]] \
+    lappend lines [fit::card env [dict merge $params {pin_dbm -80}]] \
         "vhold vstore 0 dc 1.1" \
         "nenv vstore vout pgood clamping pd match0 match1 match2 bleed 0 env" \
         "rpd pd vstore 1k" "rbleed bleed 0 1k" "rload vout 0 100k"
@@ -389,9 +385,7 @@ proc write_curves {params match rises clamp_points} {
     }
 
     spice::run $dir clamp [model_clamp $params]
-    set file [open [file join $dir clamp.log]]
-    set text [read $file]
-    close $file
+    set text [spice::text [file join $dir clamp.log]]
     set count 0
     foreach line [split $text \n] {
         if {[regexp {^\s*\d+\s+(\S+)\s+(\S+)\s*$} $line -> vstore draw]
@@ -507,7 +501,7 @@ proc model_bench {} {
     dict set params i_edge $i_edge
     dict set params s_edge $s_edge
     dict set params w_edge $w_edge
-    puts "model: [model_card env $params]"
+    puts "model: [fit::card env $params]"
 
     set figures [spice::run [file join $::env(SIGNOFF_DIR) model] start \
         [model_start $params $best]]

@@ -267,9 +267,7 @@ proc chain_deck {header run} {
 }
 
 proc op_failed {dir name} {
-    set file [open [file join $dir $name.log]]
-    set log [read $file]
-    close $file
+    set log [spice::text [file join $dir $name.log]]
     expr {[string first "Transient op started" $log] >= 0}
 }
 

@@ -223,4 +223,13 @@ test fit-4.4 {a missing threshold fails} -body {
     fit::threshold {0 0.92 15}
 } -returnCodes error -match glob -result {*not a number*}
 
+test fit-5.1 {the soft step is ln 2 at zero and linear far above} -body {
+    list [near [fit::soft 0.0] [expr {log(2)}] 1e-12] [fit::soft 40.0] \
+        [expr {[fit::soft -40.0] < 1e-17}]
+} -result {1 40.0 1}
+
+test fit-5.2 {a model card lists every parameter in order} -body {
+    fit::card env3 [dict create g_open 250.0 trim 8]
+} -result {.model env3 rivwake_env g_open=250.0 trim=8}
+
 cleanupTests

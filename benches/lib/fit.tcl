@@ -141,6 +141,20 @@ proc fit::over {x width} {
     expr {0.5 * (1 + tanh($x / (2.0 * $width)))}
 }
 
+# ln(1 + exp(x)), taken as x where exp would overflow
+proc fit::soft {x} {
+    expr {$x > 30 ? $x : log(1 + exp($x))}
+}
+
+# Model card of the envelope model with the given parameters
+proc fit::card {name params} {
+    set line ".model $name rivwake_env"
+    dict for {key value} $params {
+        append line " $key=$value"
+    }
+    return $line
+}
+
 # Rectified current of the model at one point, a dict with code, vstore
 # (V), pin_dbm and freq (Hz); the bank's pins are tied to VSTORE
 proc fit::rectifier_current {params point} {
@@ -164,8 +178,7 @@ proc fit::rectifier_current {params point} {
         / (1 + pow($q_load * $detune, 2))}]
     set v_open [expr {$g_open * sqrt($p_in) - $v_loss}]
     set r_out  [expr {$r_ref * pow($p_ref / $p_in, $r_power)}]
-    set x [expr {($v_open - $vstore) / $v_knee}]
-    set soft [expr {$x > 30 ? $x : log(1 + exp($x))}]
+    set soft [soft [expr {($v_open - $vstore) / $v_knee}]]
     expr {$v_knee / $r_out * $soft - $g_leak * sqrt($p_in / $p_ref) * $vstore}
 }
 
@@ -308,8 +321,7 @@ proc fit::clamp {points} {
         }
         set sum 0.0
         foreach {vstore current} $points {
-            set x [expr {($vstore - $onset) / $width}]
-            set soft [expr {$x > 30 ? $x : log(1 + exp($x))}]
+            set soft [fit::soft [expr {($vstore - $onset) / $width}]]
             set model [expr {$conductance * $width * $soft}]
             # log misfit, so that the onset counts as much as the slope
             set sum [expr {$sum + pow(log(max($model, 1e-15) / max($current, 1e-12)), 2)}]

@@ -6,14 +6,19 @@ namespace eval spice {
     variable marker "@@"
 }
 
+proc spice::text {path} {
+    set file [open $path]
+    set text [read $file]
+    close $file
+    return $text
+}
+
 # Kit header of the corner with its temperature replaced, for the 27 C searches
 proc spice::header {path {temp ""}} {
     if {![file readable $path]} {
         error "spice: no header file '$path'"
     }
-    set file [open $path]
-    set text [read $file]
-    close $file
+    set text [text $path]
     if {![regexp -line {^\.temp\s+\S+} $text]} {
         error "spice: header '$path' holds no .temp line"
     }
@@ -66,10 +71,7 @@ proc spice::retry {dir name steps build label} {
         if {![file readable $log]} {
             error $figures
         }
-        set file [open $log]
-        set text [read $file]
-        close $file
-        if {![string match "*Timestep too small*" $text]} {
+        if {![string match "*Timestep too small*" [text $log]]} {
             error $figures
         }
         puts stderr "$label stopped at a maximum step of $step"
@@ -102,9 +104,7 @@ proc spice::run {dir name deck} {
         exec sh -c "cd '$dir' && exec ngspice -b '$name.sp' > '$name.log' 2>&1"
     } message]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    set file [open $log]
-    set text [read $file]
-    close $file
+    set text [text $log]
     if {$status} {
         error "spice: ngspice failed on $path: $message"
     }

@@ -85,10 +85,10 @@ lpin4     pin4     xota.tail 1e15
 vguide5   guide5   0        dc 0.4042
 bpin5     guide5   pin5     i = exp(v(pinctl)) * (v(guide5) - v(pin5))
 lpin5     pin5     xota.inf 1e15
-vguide6   guide6   0        dc 0.4461
+vguide6   guide6   0        dc 0.4134
 bpin6     guide6   pin6     i = exp(v(pinctl)) * (v(guide6) - v(pin6))
 lpin6     pin6     xota.k   1e15
-vguide7   guide7   0        dc 1.3332
+vguide7   guide7   0        dc 1.3409
 bpin7     guide7   pin7     i = exp(v(pinctl)) * (v(guide7) - v(pin7))
 lpin7     pin7     xota.j   1e15
 vguide8   guide8   0        dc 0.4537

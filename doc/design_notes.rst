@@ -1159,6 +1159,125 @@ source stepping, and the operating point then leaves MCL at 0.6 pA with
 no figure in any of the six slow_cold runs, and was dropped.
 
 
+3.32 Booster held on by mismatch
+--------------------------------
+
+In DC, J is held high only by MJU, one IBCLAMP, against MKM's copy of the
+half IBCLAMP in MKD, a margin of about 23 mV at MKM's gate. MKD and MKM were
+0.5 um by 1 um, with 9.9 mV of VT sigma each, so the pair's offset of 14 mV
+sigma could take the whole margin and leave MCL on. Above bias-good the
+booster also sets the store's rise during a cold start. J then settles where
+CK carries the difference between MJU's current over the copy's gain and
+MKB's current, so the rise slows by about 6% for each mV that the offset
+takes from the margin.
+
+The cold starts and the hold at 1.0 V that are now part of the thr bench
+(design note 2.24) were run with 20 samples at each corner on the design
+before the change. With VSTORE held at 1.0 V MCL sank up to 142, 103 and
+188 uA at tt, slow_cold and fast_hot, and samples 11 and 12 kept the store
+below PGOOD on nearly every feed at every corner. With the new sizes no
+sample holds MCL on in DC.
+
+Larger devices load the booster, and on 1 nF a 300 uA step reaches the
+clamp's level in about 0.5 us, so the surge peak follows the booster's
+delay. On the old sizes, 0.6 fF more on J raised the peak at slow_cold by
+4.9 mV, 17 fF more on K raised it by 5.9 mV, and MKM 10% wider lowered it
+by 5.5 mV. MKD and MKM at 2 um by 4 um put 8 fF of gate on K each, add
+1 fF of drain on J and lose the drain-induced barrier lowering that gave
+the 1 um long copy about 10% more current than MKD while J is high. The
+attempts in the following table were run on the surge testbench on 1 nF
+(schematic).
+
+===========================================================================  =========  =========
+Change                                                                       slow_cold  tt
+===========================================================================  =========  =========
+As drawn before                                                              1.2968 V   1.2843 V
+MKD and MKM 2 um by 4 um                                                     1.3199 V   1.3079 V
+and two fingers each                                                         1.3166 V   1.3046 V
+and CK 15.3 um square (0.36 pF)                                              1.3145 V   1.3023 V
+and CK 16 um square (0.39 pF)                                                1.3135 V   1.3013 V
+2 um by 4 um, two fingers, MJU two fingers, MJH 0.3 um, CK 15.3 um           1.3111 V   1.2999 V
+and MTB 0.2 um long                                                          1.3013 V   1.2879 V
+as the last with CK as drawn                                                 1.3031 V   1.2898 V
+and MKM 2.2 um wide                                                          1.2998 V   1.2862 V
+MKD and MKM 1 um by 2 um, nothing else                                       1.3057 V   1.2936 V
+1.7 um by 3.4 um, two fingers, MJU two fingers, MJH 0.3 um, MTB 0.2 um long  1.2989 V   1.2854 V
+1.5 um by 3 um, the same                                                     1.2960 V   1.2827 V
+and MTB 0.4 um wide (kept)                                                   1.2956 V   1.2821 V
+===========================================================================  =========  =========
+
+MTB 0.15 um long lowered the peak by a further 1.5 mV, but its leakage into
+MD raised iq_pd at fast_hot from 58.7 to 59.1 nA, so it was dropped. With
+MTB 0.3 um wide the stability bench's level search at slow_cold fell back
+to a transient operating point between 1.167 and 1.172 V, where the
+clamping flag trips, and none of the six slow_cold runs gave a figure. At
+0.4 um wide the same four runs as before give a figure.
+
+MKD and MKM are now 1.5 um by 3 um in two fingers, 4.5 um2 each, with
+3.3 mV of VT sigma each and 4.7 mV for the pair. The two fingers share one
+drain, which halves MKM's junction on J. MJU is drawn as two fingers of
+MKB's 0.5 um width, which sets its current at twice MKB's. The single
+1 um finger gave about 9% less and held 2.8 mV less of margin at tt. MJH is
+0.3 um wide, and MTB is 0.4 um by 0.2 um, so it conducts earlier in J's
+fall. The booster's figures are given in the following table, from a copy
+of the clamp amplifier and the reference with VSTORE at 1.0 V (schematic).
+The margin is the offset at MKM's gate that brings J to 0.5 V, the delay
+is J's fall to 0.5 V on a 300 mV/us ramp, and the threshold is the slowest
+100 mV ramp that pulls J 0.5 V below VSTORE (from 0.8 V at slow_cold).
+Where a cell holds three figures, they are for tt, slow_cold and fast_hot.
+
+=====================  ======================  ======================
+Figure                 Before                  After
+=====================  ======================  ======================
+margin                 22.1, 24.4, 20.3 mV     26.6, 25.7, 29.7 mV
+delay                  412, 460, 315 ns        439, 485, 353 ns
+threshold, tt          2.0 mV/us               2.8 mV/us
+threshold, slow_cold   0.95 mV/us              0.95 mV/us
+=====================  ======================  ======================
+
+The surge peak on 1 nF at fast_hot rises from 1.2797 to 1.2920 V with the
+longer delay there, and stays below the slow_cold figure.
+
+At slow_cold the threshold of about 0.95 mV/us holds the store from
+bias-good, near 0.7 V, to PGOOD's rise, and the nominal 10 uA start reaches
+PGOOD after 362 us before and 393 us after the change. Samples whose pair
+offset and MKB's against MJU together favour MKM rise slowest. Sample 6
+reaches PGOOD from 10 uA after 603 us at tt and 1.17 ms at slow_cold. The
+thr bench's rise runs last 1.5 ms and it reads VOUT from 0.9 to 1.0 ms on
+20 uA, and every sample passes there. A faster held rise at slow_cold would
+need a threshold above the 2.8 mV/us at tt, because IBCLAMP at slow_cold is
+about 0.44 of its tt value, and the threshold has not been moved.
+
+The rows of the clamp's benches are compared in the following table
+(schematic, no mismatch unless stated).
+
+=======================================  ==========================  ==========================
+Row, where                               Before                      After
+=======================================  ==========================  ==========================
+vstore_peak, 1 nF (tt, sc, fh)           1.2843, 1.2968, 1.2797 V    1.2821, 1.2956, 1.2920 V
+vstore_peak, 1 uF (tt, sc, fh)           1.2471, 1.2120, 1.2635 V    the same
+clamp_pm below 45 deg, 1 nF              30.1, 34.7, 43.2, 39.9 deg  30.2, 34.7, 43.2, 39.8 deg
+clamp_pm, runs without a figure          2 of 18                     2 of 18 (none, note 2.24)
+clamp_ripple, worst (slow_cold, 1 uA)    0.127 mV                    0.175 mV
+coldstart_pgood (slow_cold)              1.0636 V                    1.0637 V
+coldstart_peak (fast_hot)                1.2408 V                    1.2422 V
+flag_rise_level (slow_cold)              23.41 mV                    23.36 mV
+bleed_on, bleed_off (fast_hot)           21.89 uA, 0.0147 nA         the same
+iq_active (fast_hot, 1.15 V)             341.97 nA                   342.02 nA
+iq_pd (fast_hot, 1.15 V)                 58.717 nA                   58.764 nA
+clampoff bench, 20 samples (tt, sc, fh)  1.2679, 1.2645, 1.2728 V    1.2678, 1.2648, 1.2728 V
+=======================================  ==========================  ==========================
+
+The margins below 45 deg are at tt and 300 uA, slow_cold at 10 and 300 uA,
+and fast_hot at 10 uA. The open flag rows move by less than 0.2 us and
+0.1 mV, except the fall delay at tt, which rises from 1.49 to 1.64 us.
+
+In the clampoff bench, since folded into thr, samples 2 and 6 at slow_cold
+read 1.141 and 1.119 V, with the store still rising at about 0.4 mV/us
+under the booster 180 us after the feed's step. The row is an upper bound,
+and its worst figure was unchanged.
+
+
 4. Load switch and wake
 =======================
 

@@ -300,6 +300,12 @@ fix now in the design and the bench or run that covers it.
      - ``rf_vout``, ``rf_low`` and ``rf_clamp`` log the limit point's net
        current; ``tests/bracket.test`` (figure never on the passing side,
        outward steps, a level out of reach gives no figure).
+   * - 26
+     - Mismatch in the booster's 2:1 hold of J left MCL on in DC, so some
+       stores stalled below PGOOD.
+     - high
+     - MKD and MKM 1.5 by 3 um in two fingers (design note 3.32).
+     - ``thr``: ``clamp_rest``, ``coldstart_vout``.
 
 4. Match-trim search logic
 ==========================

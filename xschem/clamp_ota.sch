@@ -21,7 +21,10 @@ the MF2 trip set the level about 15 mV of VSTORE below the clamp.
 PD cuts the tail and holds CLAMPING low, so power-down draws nothing.} 2260 -480 0 0 0.2 0.2 {}
 T {K rests at a diode voltage on half an IBCLAMP, so about one nA
 of edge current through CK lifts MKM above the MJU pull-up. The booster
-therefore also acts on cold-start ramps once bias-good is high.} 1500 -480 0 0 0.2 0.2 {}
+therefore also acts on cold-start ramps once bias-good is high.
+J is held high by a 2:1 current margin, about 23 mV at MKM's gate, so
+MKD and MKM must match within a few mV. Every fF on J delays the
+booster by about 8 mV of surge peak, so the devices on J are kept small.} 1500 -480 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -300 0 0 {name=p1 lab=VSTORE}
 C {devices/iopin.sym} -300 -260 0 0 {name=p2 lab=INP}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=INN}
@@ -194,16 +197,19 @@ C {devices/lab_pin.sym} 1600 -140 0 0 {name=l8 sig_type=std_logic lab=IBCLAMP}
 N 1640 -170 1640 -100 {lab=K}
 N 1640 -100 1640 140 {lab=K}
 N 1640 140 1640 170 {lab=K}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1620 200 0 0 {name=MKD w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {K diode} 1560 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1620 200 0 0 {name=MKD w=1.5u l=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {K diode, 4.5 um2 like MKM,
+so the pair's offset is 4.7 mV sigma} 1480 310 0 0 0.15 0.15 {}
 N 1600 200 1600 140 {lab=K}
 N 1600 140 1640 140 {lab=K}
 N 1640 140 1760 140 {lab=K}
 N 1640 230 1640 400 {lab=VSS}
 N 1640 200 1670 200 {lab=VSS}
 N 1670 200 1670 400 {lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 200 0 0 {name=MKM w=0.5u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {copies the K current} 1810 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 200 0 0 {name=MKM w=1.5u l=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copies the K current, as MKD.
+Two fingers share one drain,
+which halves its load on J} 1810 250 0 0 0.15 0.15 {}
 N 1760 140 1760 200 {lab=K}
 N 1800 230 1800 400 {lab=VSS}
 N 1800 200 1830 200 {lab=VSS}
@@ -216,15 +222,17 @@ T {wire estimate} 1890 40 0 0 0.15 0.15 {}
 N 1800 0 1880 0 {lab=J}
 N 1880 0 1880 30 {lab=J}
 N 1880 90 1880 400 {lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -200 0 0 {name=MJU w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {J pull-up, one IBCLAMP, twice the rest of MKM} 1810 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1780 -200 0 0 {name=MJU w=1u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {J pull-up, twice the rest of MKM,
+two fingers of MKB's width} 1810 -280 0 0 0.15 0.15 {}
 N 1800 -400 1800 -230 {lab=VSTORE}
 N 1800 -200 1830 -200 {lab=VSTORE}
 N 1830 -200 1830 -400 {lab=VSTORE}
 N 1760 -200 1760 -140 {lab=IBCLAMP}
 C {devices/lab_pin.sym} 1760 -140 0 0 {name=l9 sig_type=std_logic lab=IBCLAMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -200 0 0 {name=MJH w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {booster off until bias-good} 1970 -270 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -200 0 0 {name=MJH w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {booster off until bias-good,
+narrow to keep J light} 1970 -280 0 0 0.15 0.15 {}
 N 1960 -400 1960 -230 {lab=VSTORE}
 N 1960 -200 1990 -200 {lab=VSTORE}
 N 1990 -200 1990 -400 {lab=VSTORE}
@@ -233,9 +241,10 @@ N 1800 -100 1960 -100 {lab=J}
 N 1960 -100 2080 -100 {lab=J}
 N 1920 -200 1920 -140 {lab=BGOOD}
 C {devices/lab_pin.sym} 1920 -140 0 0 {name=l10 sig_type=std_logic lab=BGOOD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MTB w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=MTB w=0.4u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {tens of microamps into MD on a fast rise,
-narrow so that J falls fast} 2130 -260 0 0 0.15 0.15 {}
+short so that it conducts early in J's fall,
+narrow to keep J light} 2130 -270 0 0 0.15 0.15 {}
 N 2080 -100 2080 -200 {lab=J}
 N 2120 -400 2120 -230 {lab=VSTORE}
 N 2120 -200 2150 -200 {lab=VSTORE}

@@ -181,25 +181,21 @@ proc edge_points {header base active} {
 # 0.25 V below the nominal threshold and to end 0.35 V above it, because the
 # ends of the trim lie outside the 27 C search's range, an untrimmed part
 # sits up to 50 mV off, and a slip in the string must still give a figure.
-# The slope stays at the search's 30 uV/us. A rise on the hold gives none.
+# The slow ramp starts 0.15 V below the nominal threshold, and a rise before
+# it gives none.
 proc ramp_rise {header netlist dir code} {
-    set saved [list $trim::hold_level $trim::top_level $trim::top_time]
     set nominal [expr {$trim::target + $trim::step * ($code - 8)}]
-    set slope [expr {($trim::top_level - $trim::hold_level) / ($trim::top_time - $trim::hold_end)}]
-    set trim::hold_level [format %.3f [expr {$nominal - 0.25}]]
-    set trim::top_level  [format %.3f [expr {$nominal + 0.35}]]
-    set trim::top_time   [expr {$trim::hold_end + 0.6 / $slope}]
-    set hold $trim::hold_level
-    set status [catch {trim::rise $header $netlist $dir $code} value]
-    lassign $saved trim::hold_level trim::top_level trim::top_time
-    if {$status} {
-        error $value
-    }
+    set levels [dict create \
+        hold_level [format %.3f [expr {$nominal - 0.25}]] \
+        rise_from  [format %.3f [expr {$nominal - 0.15}]] \
+        top_level  [format %.3f [expr {$nominal + 0.35}]] \
+        fall_from  [format %.3f [expr {$nominal + 0.35}]]]
+    set value [trim::rise $header $netlist $dir $code $levels]
     if {$value eq "none"} {
         error "model: PGOOD did not rise at code $code on the ramp"
     }
-    if {$value < $hold + 0.01} {
-        error "model: PGOOD rose at code $code before the ramp, at $value V"
+    if {$value < [dict get $levels rise_from] + 0.02} {
+        error "model: PGOOD rose at code $code before the slow ramp, at $value V"
     }
     return $value
 }

@@ -29,7 +29,7 @@ rtrim0    trim0    0        1k
 rtrim1    trim1    0        1k
 rtrim2    trim2    0        1k
 rtrim3    trim3    vstore   1k
-xclampbias ibclamp ibclamp  vstore   vstore   sg13_lv_pmos w=1u l=2u
+xclampbias ibclamp ibclamp  vstore   vstore   sg13_lv_pmos w=1u l=4u
 xpgload   pgood    0        cparasitic C=20f
 
 .control

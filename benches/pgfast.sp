@@ -23,7 +23,7 @@ rf1       f1       0        1k
 rf2       f2       0        1k
 rf3       f3       vfall    1k
 rpdf      pdf      0        1k
-xbiasf    ibcf     ibcf     vfall    vfall    sg13_lv_pmos w=1u l=2u
+xbiasf    ibcf     ibcf     vfall    vfall    sg13_lv_pmos w=1u l=4u
 xloadf    pgfall   0        cparasitic C=20f
 
 * ----------------------------------------------------------------------------
@@ -43,27 +43,10 @@ rl1       l1       0        1k
 rl2       l2       0        1k
 rl3       l3       vload    1k
 rpdl      pdl      0        1k
-xbiasl    ibcl     ibcl     vload    vload    sg13_lv_pmos w=1u l=2u
-
-* ----------------------------------------------------------------------------
-* Cold start on 90 uA
-* ----------------------------------------------------------------------------
-* 14 kOhm across the source keeps the store below 1.3 V, since the clamp is
-* not in this bench; the slope at 1.1 V is still 12 mV/us.
-irise     0        vrise    90u
-rrisesrc  vrise    0        14k
-crise     vrise    0        1n
-xdetrise  vrise    r0       r1       r2       r3       pdr      pgrise   vrefr    tapcr    ibcr     bgr      0 detector
-rr0       r0       0        1k
-rr1       r1       0        1k
-rr2       r2       0        1k
-rr3       r3       vrise    1k
-rpdr      pdr      0        1k
-xbiasr    ibcr     ibcr     vrise    vrise    sg13_lv_pmos w=1u l=2u
-xloadr    pgrise   0        cparasitic C=20f
+xbiasl    ibcl     ibcl     vload    vload    sg13_lv_pmos w=1u l=4u
 
 .control
-save v(vfall) v(pgfall) v(vload) v(pgload) v(vrise) v(pgrise)
+save v(vfall) v(pgfall) v(vload) v(pgload)
 tran 20n 400u 0 100n uic
 
 * A fall after 295 us exists only if PGOOD was high when the source
@@ -76,7 +59,5 @@ meas tran time_load when v(pgload)=0.5 fall=1 td=295u
 meas tran load_v find v(vload) at=time_load
 echo "fall_v = $&load_v"
 
-meas tran time_rise when v(pgrise)=0.5 rise=1
-meas tran rise_v find v(vrise) at=time_rise
 .endc
 .end

@@ -400,6 +400,9 @@ proc held_point {bench header base vstore} {
         error "$bench: the level lies below [format %.2f $::state_floor] V, where the\
             core is out of its state"
     }
+    if {[dict exists $::held_points $vstore]} {
+        return [dict get $::held_points $vstore inet]
+    }
     set name [format "%s_%05d" $bench [expr {round($vstore * 1e4)}]]
     set run [point_run $bench $base $vstore $::run_time]
     set front_run [dict merge $run [dict create tstop [dict get $base front_time]]]
@@ -480,6 +483,15 @@ proc level {bench header base side centre limit} {
     set starts [list [expr {$centre - $::offset}] [expr {$centre + $::offset}] $limit]
     set starts [lmap level $starts {format %.4f $level}]
     dict set base idle_below [lindex $starts 1]
+    # Where a row with a minimum loses charge at its limit, the floor is held
+    # next, because a level below it gives no figure at all
+    if {$side eq "min" && [held_point $bench $header $base [lindex $starts 2]] <= 0} {
+        if {[held_point $bench $header $base [format %.4f $::state_floor]] <= 0} {
+            error "$bench: the store loses charge at the limit point [lindex $starts 2] V and\
+                at [format %.2f $::state_floor] V, so the level lies below the floor, where the\
+                core is out of its state"
+        }
+    }
     lassign [bracket::narrow [list held_point $bench $header $base] $starts \
         [list guess $bench $header $base]] low high
     set limit [format %.4f $limit]

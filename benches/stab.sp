@@ -156,6 +156,21 @@ vguide22  guide22  0        dc 0.01
 bpin22    guide22  pin22    i = exp(v(pinctl2)) * (v(guide22) - v(pin22))
 lpin22    pin22    xota.f2s 1e15
 
+* The reference's READY timer sits at VSTORE through a pMOS that carries no
+* current there, and the operating point does not converge without pins on
+* it and its inverters.
+vguide23  guide23  0        dc 1.36
+bpin23    guide23  pin23    i = exp(v(pinctl)) * (v(guide23) - v(pin23))
+lpin23    pin23    xdet.xref.timer 1e15
+
+vguide24  guide24  0        dc 0
+bpin24    guide24  pin24    i = exp(v(pinctl)) * (v(guide24) - v(pin24))
+lpin24    pin24    xdet.xref.readyb 1e15
+
+vguide25  guide25  0        dc 1.36
+bpin25    guide25  pin25    i = exp(v(pinctl)) * (v(guide25) - v(pin25))
+lpin25    pin25    xdet.ready 1e15
+
 * ----------------------------------------------------------------------------
 * Starting guess for the reference and the PGOOD logic at 1.2 V
 * ----------------------------------------------------------------------------
@@ -170,11 +185,12 @@ lpin22    pin22    xota.f2s 1e15
 .nodeset  v(vstore)=1.2             v(hold)=1.2
 .nodeset  v(pgood)=1.2             v(xdet.xcmp.o1)=1.2       v(xdet.xcmp.o2)=0
 .nodeset  v(xdet.xcmp.o2b)=1.2     v(xdet.xcmp.o2s)=0        v(xdet.xcmp.selr)=0
-.nodeset  v(xdet.xcmp.bgoodb)=0    v(xdet.xcmp.pdb)=1.2      v(xdet.xcmp.vin)=0.505
+.nodeset  v(xdet.xcmp.readyb)=0    v(xdet.xcmp.pdb)=1.2      v(xdet.xcmp.vin)=0.505
+.nodeset  v(xdet.xref.timer)=1.2   v(xdet.xref.readyb)=0     v(xdet.ready)=1.2
 
 .control
 save all @n.xmcl.nsg13_hv_nmos[ids]
-set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.fo xota.fo2 xota.fa xota.f2s )
+set pinned = ( gate_return xota.x xota.d1 xota.nb xota.tail xota.inf xota.k xota.j tap_clamp ibclamp vref xdet.xref.vg xdet.xref.pb xdet.xref.vh xdet.xref.x xdet.xcmp.va xdet.xcmp.ns xdet.xcmp.pf xdet.xcmp.nt xota.fo xota.fo2 xota.fa xota.f2s xdet.xref.timer xdet.xref.readyb xdet.ready )
 
 * ----------------------------------------------------------------------------
 * Level search

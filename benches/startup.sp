@@ -27,7 +27,7 @@ rtrim1    trim1    0        1k
 rtrim2    trim2    0        1k
 rtrim3    trim3    vstore   1k
 rpd       pd       0        1k
-xclampbias ibclamp ibclamp  vstore   vstore   sg13_lv_pmos w=1u l=2u
+xclampbias ibclamp ibclamp  vstore   vstore   sg13_lv_pmos w=1u l=4u
 
 .control
 save v(vstore) v(vref) v(pgood) v(vout)

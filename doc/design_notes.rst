@@ -533,6 +533,70 @@ band, so a shift of 0.6 mV in VREF moves that figure by 6 mV. With BGOODB
 the same standalone copy of the startup deck gives 0.998 V, and thr at
 slow_cold gives the sample a rise of 1.1035 V (code 8, schematic).
 
+2.24 PGOOD released before VREF had settled
+-------------------------------------------
+
+On the trim search's first ramp (0 to 0.95 V in 20 us through 0.1 Ohm into
+1 nF) the core at tt and 0 C, with no mismatch and code 8, raised PGOOD at
+0.950 V as the ramp ended and held it through the hold. Bias-good rose at
+17.5 us with VSTORE at 0.83 V and VREF at 0.304 V of its settled 0.393 V,
+and the comparator, enabled by bias-good, compared TAP_RISE with that low
+VREF. In the current-fed cold starts of the booster's runs (3.32) samples 8
+and 12 at slow_cold raised PGOOD at 0.80 to 0.90 V. pgood_fast_rise, which
+ran the detector alone, read 1.0544 V at slow_cold, also early, but the row
+holds only an upper bound.
+
+Bias-good flags the core's headroom, not VREF. VREF's follower sinks one
+unit (about 1.7 nA at tt), and CREF with the clamp's 0.5 pF input filter
+behind 2 MOhm sets its last approach. The times from bias-good to VREF
+within 1 % of its settled value are given in the following table (hold
+ramp above, schematic, no mismatch).
+
+==========================  ========  ======  =======  =========
+Core on the hold ramp       fast_hot  tt      tt 0 C   slow_cold
+==========================  ========  ======  =======  =========
+detector alone              5.9 us    5.6 us  5.6 us   1.0 us
+with the clamp and switch   10.6 us   27.6 us 29.7 us  38.0 us
+READY after bias-good       9.3 us    36.8 us 47.4 us  82.4 us
+==========================  ========  ======  =======  =========
+
+The reference now has a READY output that enables the comparator in place
+of bias-good. One IBCLAMP, a copy of the clamp's MB diode and so of the
+follower's unit, charges 65 fF from bias-good on, and two long inverters
+give READY (last row of the table). Bias-good still releases the clamp's
+booster and hold-down at once, because the booster must catch a fast rise
+at once. The versions in the following table were run.
+
+============================================  ==============================================
+Timer                                         Result
+============================================  ==============================================
+a copy of PB, 0.5 by 8 um, into 0.1 pF        ref_startup at fast_hot moved from 0.9982 to
+                                              1.0088 V, since the extra gate on PB slows
+                                              the core
+a copy of PB, 0.15 by 10 um                   ref_startup 0.9973 V, but READY 15 to 200 us
+                                              after bias-good over the corners
+a VG copy emptying a precharged capacitor     READY within 2 us on the 10 us ramp, because
+                                              the inverter's threshold follows VSTORE up
+a VG copy through a pMOS mirror, latched      the iq bench stopped with 'timestep too
+and cut once READY was up                     small' at the cut with PD high
+one IBCLAMP into 0.12 pF                      the 94 uA cold start of one slow_cold sample
+                                              rose at 1.148 V, because READY came 162 us
+                                              after bias-good, after the store had passed
+                                              the threshold
+one IBCLAMP into 65 fF (kept)                 the same sample rises at 1.0855 V
+============================================  ==============================================
+
+A READY driver of 1 um stopped the core's threshold and cold-start runs with
+'timestep too small' as READY rose at the 5 us maximum step, and the 4 um
+driver passes. With READY, pgood_fast_rise on the detector alone read
+1.2468 V at tt and 1.2565 V at slow_cold, because the store passed 1.1 V
+within about 15 us of bias-good. The clamp's booster holds a cold start on
+1 nF near 2 mV/us from bias-good on, so the bench now runs the core as the
+macro wires it (1.1024, 1.0622 and 1.1302 V at tt, slow_cold and fast_hot).
+ref_startup gives 0.99781 V at fast_hot on the 10 us ramp (startup bench).
+The clamp's stand-in diode on IBCLAMP in the detector benches is now MB's
+1 by 4 um, so that READY comes as late as in the macro.
+
 3. Clamp and load switch
 ========================
 

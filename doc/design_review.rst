@@ -306,6 +306,12 @@ fix now in the design and the bench or run that covers it.
      - high
      - MKD and MKM 1.5 by 3 um in two fingers (design note 3.32).
      - ``thr``: ``clamp_rest``, ``coldstart_vout``.
+   * - 27
+     - Bias-good enabled the comparator while VREF was 20 % low, so PGOOD
+       rose near 0.9 V.
+     - high
+     - READY, a timer after bias-good (design note 2.24).
+     - ``thr``: ``thr_rise_tt0``, ``first_rise_*`` rows.
 
 4. Match-trim search logic
 ==========================

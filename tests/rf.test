@@ -90,11 +90,12 @@ test rf-3.7 {a missing figure voids the run} -body {
 } -returnCodes error -match glob -result {*printed no 'gate_max'*}
 
 # Held points
+set ::fake_rectifier 22.4e-6
 proc fake_run {kind header name settings} {
     set vstore [dict get $settings vstart]
     if {$kind eq "front"} {
         dict set ::front_times $vstore [dict get $settings tstop]
-        return [dict create inet [expr {22.4e-6 - 10e-6 * $vstore}]]
+        return [dict create inet [expr {$::fake_rectifier - 10e-6 * $vstore}]]
     }
     return [dict merge [rf_state] [dict create inet [expr {-($vstore - 0.01) / 100e3}] \
         vout_avg [expr {$vstore - 0.01}]]]
@@ -146,6 +147,26 @@ test rf-4.5 {PGOOD follows the level above the rising threshold where the row le
 test rf-4.8 {a level below 0.5 V gives no figure} -setup use_fake_runs -cleanup use_real_runs -body {
     held_point rf_low "* header" [dict merge $rf_off {idle_below 1.0}] 0.45
 } -returnCodes error -match glob -result {*below 0.50 V*}
+
+test rf-4.9 {a min row losing charge at its limit and at 0.5 V stops after those two points} -setup use_fake_runs -cleanup {
+    use_real_runs
+    set ::fake_rectifier 22.4e-6
+} -body {
+    set ::front_times [dict create]
+    set ::fake_rectifier 1e-6
+    list [catch {level rf_vout "* header" [dict merge $rf_on {idle_below 0}] min 1.08 0.70} message] \
+        [string match "*below the floor*" $message] [lsort [dict keys $::front_times]]
+} -result {1 1 {0.5000 0.7000}}
+
+test rf-4.10 {a level between 0.5 V and the limit is still narrowed, the floor's point kept} -setup use_fake_runs -cleanup {
+    use_real_runs
+    set ::fake_rectifier 22.4e-6
+} -body {
+    # net current 11.9 - 20 V uA plus 0.1 uA: level 0.6 V
+    set ::fake_rectifier 11.9e-6
+    set figures [level rf_vout "* header" [dict merge $rf_on {idle_below 0}] min 1.08 0.70]
+    list [expr {[dict get $figures vstore] <= 0.6}] [expr {[dict get $figures vstore] > 0.58}]
+} -result {1 1}
 
 test rf-4.6 {the rectifier current between held points follows their curvature} -body {
     # points of 4 - 3 (V - 1)^2 uA

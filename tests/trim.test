@@ -113,4 +113,59 @@ test trim-5.1 {a run builds its deck from a control procedure of the trim namesp
     rename spice::run_real spice::run
 } -result {1 1 1}
 
+# Decks and control blocks
+test trim-6.1 {the core deck carries the clamp, the switch and the rated load} -body {
+    set deck [trim::deck "* header" [file join $here cases header_tt.spice] core]
+    list [regexp {xclamp vstore vref tap_clamp ibclamp bgood pd bleed clamping 0 clamp} $deck] \
+        [regexp {rvout vout 0 100k} $deck] [regexp {xclampbias} $deck]
+} -result {1 1 0}
+
+test trim-6.2 {the stand-in deck carries the diode and no clamp} -body {
+    set deck [trim::deck "* header" [file join $here cases header_tt.spice]]
+    list [regexp {xclampbias ibclamp ibclamp} $deck] [regexp {xclamp } $deck]
+} -result {1 0}
+
+test trim-6.3 {an unknown load fails} -body {
+    trim::deck "* header" [file join $here cases header_tt.spice] diode
+} -returnCodes error -match glob -result {*standin or core*}
+
+test trim-6.4 {levels replace the profile of one deck only} -body {
+    set deck [trim::deck "* header" [file join $here cases header_tt.spice] standin \
+        {hold_level 1.0 top_level 1.2}]
+    list [regexp {pwl\(0 0 20u 1.0 0.0006 1.0 0.0007 1.03 0.00636667 1.2 } $deck] $trim::hold_level
+} -result {1 0.95}
+
+test trim-6.5 {a search run stops past PGOOD's rise at the top's time} -body {
+    set text [trim::control 8 rise 5u]
+    list [regexp {stop when v\(pgood\) > 0\.85} $text] [regexp {tran 1u 0.0082 0 5u uic} $text]
+} -result {1 1}
+
+test trim-6.6 {a two-ramp run stops once PGOOD has fallen after the top} -body {
+    set text [trim::control 8 both 5u {} {} {hold_level 1.0 top_level 1.17}]
+    list [regexp {stop when time > 0.00536667 when v\(pgood\) < 0\.20} $text] \
+        [regexp {tran 1u 0.0133333 0 5u uic} $text] [regexp {fall=1} $text]
+} -result {1 1 1}
+
+# Profile
+test trim-7.1 {the slow ramps run at 30 uV/us between fast segments ten times quicker} -body {
+    set profile [trim::profile]
+    lassign [lrange [dict get $profile pwl] 4 end] t1 v1 t2 v2 t3 v3 t4 v4 t5 v5
+    list [format %.0f [expr {($v2 - $v1) / ($t2 - $t1)}]] \
+        [format %.1f [expr {($v3 - $v2) / ($t3 - $t2)}]] \
+        [format %.0f [expr {($v3 - $v4) / ($t4 - $t3)}]] \
+        [format %.1f [expr {($v4 - $v5) / ($t5 - $t4)}]]
+} -result {300 30.0 300 30.0}
+
+test trim-7.2 {the top's time ends the slow up ramp} -body {
+    dict get [trim::profile] top_time
+} -result 0.0082
+
+test trim-7.3 {levels out of order fail} -body {
+    trim::profile {rise_from 1.3}
+} -returnCodes error -match glob -result {*out of order*}
+
+test trim-7.4 {a fall start below the low level fails} -body {
+    trim::profile {fall_from 0.8}
+} -returnCodes error -match glob -result {*out of order*}
+
 cleanupTests

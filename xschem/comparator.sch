@@ -90,7 +90,7 @@ C {devices/ipin.sym} -300 -160 0 0 {name=p2 lab=VREF}
 C {devices/ipin.sym} -300 -120 0 0 {name=p3 lab=TAP_RISE}
 C {devices/ipin.sym} -300 -80 0 0 {name=p4 lab=TAP_FALL}
 C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=IBCMP}
-C {devices/ipin.sym} -300 0 0 0 {name=p6 lab=BGOOD}
+C {devices/ipin.sym} -300 0 0 0 {name=p6 lab=READY}
 C {devices/ipin.sym} -300 40 0 0 {name=p7 lab=PD}
 C {devices/opin.sym} -300 80 0 0 {name=p8 lab=PGOOD}
 C {devices/iopin.sym} -300 120 0 0 {name=p9 lab=VSS}
@@ -102,8 +102,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 100 -150 0 0 {name=MPDQ w=0.3u l=0.45u ng=1 m=1 m
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -60 0 0 {name=MPDP w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MPDN w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=MPDM w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {hv NOR of PD and BGOODB: blanking also
-runs from a late BGOOD. BGOODB is near 0 V
+T {hv NOR of PD and READYB: blanking also
+runs from a late READY. READYB is near 0 V
 while VDDC is off, where PD holds PDB low.} 0 230 0 0 0.2 0.2 {}
 N 120 -200 120 -180 {lab=VSTORE}
 N 120 -120 120 -90 {lab=PDS}
@@ -111,8 +111,8 @@ N 120 -150 150 -150 {lab=VSTORE}
 N 120 -60 150 -60 {lab=VSTORE}
 N 150 -200 150 -150 {lab=VSTORE}
 N 150 -150 150 -60 {lab=VSTORE}
-N 80 -150 30 -150 {lab=BGOODB}
-C {devices/lab_pin.sym} 30 -150 0 0 {name=l111 sig_type=std_logic lab=BGOODB}
+N 80 -150 30 -150 {lab=READYB}
+C {devices/lab_pin.sym} 30 -150 0 0 {name=l111 sig_type=std_logic lab=READYB}
 N 120 130 120 200 {lab=VSS}
 N 120 100 150 100 {lab=VSS}
 N 150 100 150 200 {lab=VSS}
@@ -128,8 +128,8 @@ N 220 -20 220 70 {lab=PDB}
 N 220 130 220 200 {lab=VSS}
 N 220 100 235 100 {lab=VSS}
 N 235 100 235 200 {lab=VSS}
-N 165 100 180 100 {lab=BGOODB}
-C {devices/lab_pin.sym} 165 100 0 0 {name=l112 sig_type=std_logic lab=BGOODB}
+N 165 100 180 100 {lab=READYB}
+C {devices/lab_pin.sym} 165 100 0 0 {name=l112 sig_type=std_logic lab=READYB}
 N 190 -20 190 -60 {lab=PDB}
 N 190 -60 250 -60 {lab=PDB}
 C {devices/lab_wire.sym} 190 -60 0 0 {name=l4 sig_type=std_logic lab=PDB}
@@ -365,25 +365,25 @@ C {devices/lab_pin.sym} 3400 -200 0 0 {name=l41 sig_type=std_logic lab=VDDC}
 C {devices/lab_pin.sym} 3400 200 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 -100 0 0 {name=MIBP w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3500 100 0 0 {name=MIBN w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {bias-good inverter} 3530 -170 0 0 0.2 0.2 {}
+T {READY inverter} 3530 -170 0 0 0.2 0.2 {}
 N 3520 -200 3520 -130 {lab=VDDC}
 N 3520 -100 3550 -100 {lab=VDDC}
 N 3550 -100 3550 -200 {lab=VDDC}
 N 3520 130 3520 200 {lab=VSS}
 N 3520 100 3550 100 {lab=VSS}
 N 3550 100 3550 200 {lab=VSS}
-N 3480 -100 3480 0 {lab=BGOOD}
-N 3480 0 3480 100 {lab=BGOOD}
-N 3440 0 3480 0 {lab=BGOOD}
-C {devices/lab_pin.sym} 3440 0 0 0 {name=l43 sig_type=std_logic lab=BGOOD}
-N 3520 -70 3520 0 {lab=BGOODB}
-N 3520 0 3520 70 {lab=BGOODB}
-N 3520 0 3580 0 {lab=BGOODB}
-C {devices/lab_pin.sym} 3580 0 0 1 {name=l44 sig_type=std_logic lab=BGOODB}
+N 3480 -100 3480 0 {lab=READY}
+N 3480 0 3480 100 {lab=READY}
+N 3440 0 3480 0 {lab=READY}
+C {devices/lab_pin.sym} 3440 0 0 0 {name=l43 sig_type=std_logic lab=READY}
+N 3520 -70 3520 0 {lab=READYB}
+N 3520 0 3520 70 {lab=READYB}
+N 3520 0 3580 0 {lab=READYB}
+C {devices/lab_pin.sym} 3580 0 0 1 {name=l44 sig_type=std_logic lab=READYB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -150 0 0 {name=MG1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 -60 0 0 {name=MG2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3750 30 0 0 {name=MG3 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {NOR3 of O2S, BGOODB and BLANK} 3830 -170 0 0 0.2 0.2 {}
+T {NOR3 of O2S, READYB and BLANK} 3830 -170 0 0 0.2 0.2 {}
 N 3770 -200 3770 -180 {lab=VDDC}
 N 3770 -120 3770 -90 {lab=G1}
 N 3770 -30 3770 0 {lab=G2}
@@ -397,8 +397,8 @@ C {devices/lab_wire.sym} 3770 -90 0 0 {name=l45 sig_type=std_logic lab=G1}
 C {devices/lab_wire.sym} 3770 0 0 0 {name=l46 sig_type=std_logic lab=G2}
 N 3700 -150 3730 -150 {lab=O2S}
 C {devices/lab_pin.sym} 3700 -150 0 0 {name=l47 sig_type=std_logic lab=O2S}
-N 3700 -60 3730 -60 {lab=BGOODB}
-C {devices/lab_pin.sym} 3700 -60 0 0 {name=l48 sig_type=std_logic lab=BGOODB}
+N 3700 -60 3730 -60 {lab=READYB}
+C {devices/lab_pin.sym} 3700 -60 0 0 {name=l48 sig_type=std_logic lab=READYB}
 N 3700 30 3730 30 {lab=BLANK}
 C {devices/lab_pin.sym} 3700 30 0 0 {name=l49 sig_type=std_logic lab=BLANK}
 N 3770 60 3770 90 {lab=PGOOD}
@@ -425,8 +425,8 @@ N 4020 150 4050 150 {lab=VSS}
 N 4050 150 4050 200 {lab=VSS}
 N 3660 150 3680 150 {lab=O2S}
 C {devices/lab_pin.sym} 3660 150 0 0 {name=l51 sig_type=std_logic lab=O2S}
-N 3810 150 3830 150 {lab=BGOODB}
-C {devices/lab_pin.sym} 3810 150 0 0 {name=l52 sig_type=std_logic lab=BGOODB}
+N 3810 150 3830 150 {lab=READYB}
+C {devices/lab_pin.sym} 3810 150 0 0 {name=l52 sig_type=std_logic lab=READYB}
 N 3960 150 3980 150 {lab=BLANK}
 C {devices/lab_pin.sym} 3960 150 0 0 {name=l53 sig_type=std_logic lab=BLANK}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4150 150 0 0 {name=MPGH w=0.3u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -491,8 +491,8 @@ C {devices/lab_pin.sym} 1600 590 0 1 {name=l93 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1700 560 0 0 {name=CWBLANK model=cparasitic C=2f spiceprefix=X}
 C {devices/lab_pin.sym} 1700 530 0 1 {name=l94 sig_type=std_logic lab=BLANK}
 C {devices/lab_pin.sym} 1700 590 0 1 {name=l95 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 560 0 0 {name=CWBGOODB model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 530 0 1 {name=l96 sig_type=std_logic lab=BGOODB}
+C {sg13g2_pr/cap_cpara.sym} 1800 560 0 0 {name=CWREADYB model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 1800 530 0 1 {name=l96 sig_type=std_logic lab=READYB}
 C {devices/lab_pin.sym} 1800 590 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1900 560 0 0 {name=CWPGOOD model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 1900 530 0 1 {name=l98 sig_type=std_logic lab=PGOOD}

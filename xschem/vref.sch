@@ -13,6 +13,7 @@ T {VREF} 1280 -850 0 0 0.3 0.3 {}
 T {bias outputs} 1760 -850 0 0 0.3 0.3 {}
 T {bias-good} 2380 -850 0 0 0.3 0.3 {}
 T {start-up boost, four units until bias-good} 3160 -850 0 0 0.3 0.3 {}
+T {ready timer} 5700 -850 0 0 0.3 0.3 {}
 T {One unit is nVt ln 4 over R1 (30 MOhm), about 2 nA at 27 C. VREF is
 the VGS of the hv diode MH less that of the lv follower MF, whose
 temperature slopes nearly cancel.} 380 -800 0 0 0.2 0.2 {}
@@ -23,9 +24,10 @@ C {devices/opin.sym} -300 -260 0 0 {name=p2 lab=VREF}
 C {devices/iopin.sym} -300 -220 0 0 {name=p3 lab=IBCMP}
 C {devices/iopin.sym} -300 -180 0 0 {name=p4 lab=IBCLAMP}
 C {devices/opin.sym} -300 -140 0 0 {name=p5 lab=BGOOD}
+C {devices/opin.sym} -300 -120 0 0 {name=p7 lab=READY}
 C {devices/iopin.sym} -300 -100 0 0 {name=p6 lab=VSS}
-N -100 -700 5500 -700 {lab=VSTORE}
-N -100 600 5500 600 {lab=VSS}
+N -100 -700 6700 -700 {lab=VSTORE}
+N -100 600 6700 600 {lab=VSS}
 C {devices/lab_pin.sym} -100 -700 0 0 {name=l1 sig_type=std_logic lab=VSTORE}
 C {devices/lab_pin.sym} -100 600 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=CS model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
@@ -494,3 +496,75 @@ C {devices/lab_wire.sym} 4900 140 0 0 {name=l38 sig_type=std_logic lab=XS}
 C {devices/lab_wire.sym} 5020 430 0 0 {name=l39 sig_type=std_logic lab=XB}
 C {devices/lab_wire.sym} 5170 420 0 0 {name=l40 sig_type=std_logic lab=DH}
 C {devices/lab_wire.sym} 5370 420 0 0 {name=l41 sig_type=std_logic lab=DHG}
+T {READY follows bias-good by the time one IBCLAMP takes to charge CT,
+about 10 us at fast_hot, 40 us at tt and 80 us at slow_cold, which covers
+VREF's settling into the comparator and clamp filters. MTP then holds
+TIMER at VSTORE with no current.} 5700 -800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5900 -600 0 0 {name=MTP w=1u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {one IBCLAMP, tracks the follower's sink} 5930 -650 0 0 0.15 0.15 {}
+N 5920 -700 5920 -630 {lab=VSTORE}
+N 5920 -600 5950 -600 {lab=VSTORE}
+N 5950 -600 5950 -700 {lab=VSTORE}
+N 5880 -600 5840 -600 {lab=IBCLAMP}
+C {devices/lab_pin.sym} 5840 -600 0 0 {name=l42 sig_type=std_logic lab=IBCLAMP}
+N 5920 -570 5920 -200 {lab=TIMER}
+C {sg13g2_pr/cap_cmim.sym} 5920 -170 0 0 {name=CT model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
+T {65 fF} 5830 -180 0 0 0.15 0.15 {}
+N 5920 -140 5920 600 {lab=VSS}
+N 5920 -200 6020 -200 {lab=TIMER}
+N 6020 -200 6180 -200 {lab=TIMER}
+N 6180 -200 6240 -200 {lab=TIMER}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 -100 0 0 {name=MTR w=0.3u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {empties CT until bias-good} 5960 -40 0 0 0.15 0.15 {}
+N 6020 -130 6020 -200 {lab=TIMER}
+N 5980 -100 5960 -100 {lab=BOOST}
+C {devices/lab_pin.sym} 5960 -100 0 0 {name=l43 sig_type=std_logic lab=BOOST}
+N 6020 -70 6020 600 {lab=VSS}
+N 6020 -100 6050 -100 {lab=VSS}
+N 6050 -100 6050 600 {lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 6180 -140 0 0 {name=CWTIMER model=cparasitic C=2f spiceprefix=X}
+T {wire estimate} 6190 -110 0 0 0.15 0.15 {}
+N 6180 -200 6180 -170 {lab=TIMER}
+N 6180 -110 6180 600 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6260 -450 0 0 {name=MTI1P w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long pair, TIMER rises slowly} 6290 -500 0 0 0.15 0.15 {}
+N 6280 -700 6280 -480 {lab=VSTORE}
+N 6280 -450 6310 -450 {lab=VSTORE}
+N 6310 -450 6310 -700 {lab=VSTORE}
+N 6240 -450 6240 -200 {lab=TIMER}
+N 6240 -200 6240 50 {lab=TIMER}
+N 6280 -420 6280 -150 {lab=READYB}
+N 6280 -150 6280 20 {lab=READYB}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6260 50 0 0 {name=MTI1N w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 6280 80 6280 600 {lab=VSS}
+N 6280 50 6310 50 {lab=VSS}
+N 6310 50 6310 600 {lab=VSS}
+N 6280 -150 6340 -150 {lab=READYB}
+N 6340 -150 6400 -150 {lab=READYB}
+C {sg13g2_pr/cap_cpara.sym} 6340 -90 0 0 {name=CWREADYB model=cparasitic C=1f spiceprefix=X}
+T {wire estimate} 6350 -60 0 0 0.15 0.15 {}
+N 6340 -150 6340 -120 {lab=READYB}
+N 6340 -60 6340 600 {lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6420 -450 0 0 {name=MTI2P w=0.3u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {READY driver, long so that its edge stays slow; a 1 um pair stopped
+the transient with 'timestep too small' as READY rose} 6450 -520 0 0 0.15 0.15 {}
+N 6440 -700 6440 -480 {lab=VSTORE}
+N 6440 -450 6470 -450 {lab=VSTORE}
+N 6470 -450 6470 -700 {lab=VSTORE}
+N 6400 -450 6400 -150 {lab=READYB}
+N 6400 -150 6400 50 {lab=READYB}
+N 6440 -420 6440 -150 {lab=READY}
+N 6440 -150 6440 20 {lab=READY}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6420 50 0 0 {name=MTI2N w=0.3u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 6440 80 6440 600 {lab=VSS}
+N 6440 50 6470 50 {lab=VSS}
+N 6470 50 6470 600 {lab=VSS}
+N 6440 -150 6520 -150 {lab=READY}
+N 6520 -150 6600 -150 {lab=READY}
+C {sg13g2_pr/cap_cpara.sym} 6520 -90 0 0 {name=CWREADY model=cparasitic C=2f spiceprefix=X}
+T {wire estimate, runs to the comparator} 6530 -60 0 0 0.15 0.15 {}
+N 6520 -150 6520 -120 {lab=READY}
+N 6520 -60 6520 600 {lab=VSS}
+C {devices/lab_pin.sym} 6600 -150 0 1 {name=l44 sig_type=std_logic lab=READY}
+C {devices/lab_wire.sym} 6000 -200 0 0 {name=l45 sig_type=std_logic lab=TIMER}
+C {devices/lab_wire.sym} 6280 -250 0 0 {name=l46 sig_type=std_logic lab=READYB}

@@ -8,14 +8,18 @@ namespace eval trim {
     variable step   0.0213
 
     # VSTORE profile: a fast rise to the hold level, a settling hold, then
-    # ramps up and down at 30 uV/us. The string lags a ramp by about 50 us,
-    # so a faster ramp moves both thresholds outwards.
+    # slow ramps up and down across the thresholds, entered and left at ten
+    # times their rate. The string lags a ramp by about 50 us, so a faster
+    # ramp moves both thresholds outwards; a fast segment's lag has decayed
+    # 20 mV into the slow ramp.
     variable hold_level 0.95
     variable hold_end   600e-6
+    variable rise_from  1.03
     variable top_level  1.25
-    variable top_time   10.6e-3
+    variable fall_from  1.08
     variable low_level  0.85
-    variable low_time   23.9e-3
+    variable slow       30.0
+    variable fast       300.0
     variable level      0.55
     variable steps      {5u 2u 1u 0.5u}
 }
@@ -24,19 +28,52 @@ namespace eval trim {
 # Deck
 # ----------------------------------------------------------------------------
 
+# Levels and times of the VSTORE profile, with levels replacing any of the
+# namespace's values, and its pwl corners
+proc trim::profile {{levels {}}} {
+    set names {hold_level hold_end rise_from top_level fall_from low_level slow fast}
+    foreach name $names {
+        set $name [set [namespace current]::$name]
+        if {[dict exists $levels $name]} {
+            set $name [dict get $levels $name]
+        }
+    }
+    if {!($hold_level <= $rise_from && $rise_from < $top_level
+            && $low_level < $fall_from && $fall_from <= $top_level)} {
+        error "trim: profile levels out of order: hold $hold_level, rise from\
+            $rise_from, top $top_level, fall from $fall_from, low $low_level"
+    }
+    set rise_start [expr {$hold_end + ($rise_from - $hold_level) / $fast}]
+    set top_time   [expr {$rise_start + ($top_level - $rise_from) / $slow}]
+    set fall_start [expr {$top_time + ($top_level - $fall_from) / $fast}]
+    set low_time   [expr {$fall_start + ($fall_from - $low_level) / $slow}]
+    set corners [list 0 0 20u $hold_level]
+    foreach {time value} [list $hold_end $hold_level $rise_start $rise_from \
+            $top_time $top_level $fall_start $fall_from $low_time $low_level] {
+        lappend corners [format %.6g $time] $value
+    }
+    set result [dict create pwl $corners top_time [format %.6g $top_time] \
+        low_time [format %.6g $low_time]]
+    foreach name $names {
+        dict set result $name [set $name]
+    }
+    return $result
+}
+
 # Detector netlist shared by the search and the measurement, so both draw the
 # same mismatch from the same seed. The code is a parameter that the control
-# block sets with alterparam.
-proc trim::deck {header netlist} {
+# block sets with alterparam. loads is 'standin', a diode on IBCLAMP and the
+# switch gate's capacitance, or 'core', the clamp and the switch into the
+# rated load as the macro wires them. levels may replace any of the profile's
+# variables for this deck.
+proc trim::deck {header netlist {loads standin} {levels {}}} {
     variable root
-    variable hold_level
-    variable hold_end
-    variable top_level
-    variable top_time
-    variable low_level
-    variable low_time
+    set corners [dict get [profile $levels] pwl]
     if {![file readable $netlist]} {
         error "trim: no netlist '$netlist'"
+    }
+    if {$loads ni {standin core}} {
+        error "trim: loads must be standin or core, not '$loads'"
     }
     set lines [list "* rivwake detector, slow VSTORE ramps" $header]
     # The reference runs on a few nA and its nodes hold about 1 fC, so the
@@ -50,8 +87,7 @@ proc trim::deck {header netlist} {
         ".param code=8" \
         ".param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)}" \
         ".param b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}" \
-        "vsrc src 0 pwl(0 0 20u $hold_level $hold_end $hold_level\
-            $top_time $top_level $low_time $low_level)" \
+        "vsrc src 0 pwl($corners)" \
         "rsrc src vstore 0.1" \
         "cstore vstore 0 1n" \
         "xdet vstore trim0 trim1 trim2 trim3 pd pgood vref tap_clamp ibclamp bgood 0 detector"
@@ -62,49 +98,73 @@ proc trim::deck {header netlist} {
             "rtrimhigh$bit trim$bit vstore {1k+(1-b$bit)*1e12}" \
             "rtrimlow$bit trim$bit 0 {1k+b$bit*1e12}"
     }
-    # clamp OTA's bias diode stands in for the clamp's load on IBCLAMP
-    lappend lines \
-        "rpd pd 0 1k" \
-        "xclampbias ibclamp ibclamp vstore vstore sg13_lv_pmos w=1u l=2u" \
-        "xpgload pgood 0 cparasitic C=20f"
+    lappend lines "rpd pd 0 1k"
+    if {$loads eq "core"} {
+        lappend lines \
+            ".include [file join $root spice clamp.spice]" \
+            "xclamp vstore vref tap_clamp ibclamp bgood pd bleed clamping 0 clamp" \
+            "xswitch vstore pd pgood vout 0 loadswitch" \
+            "rvout vout 0 100k" \
+            "cvout vout 0 20p" \
+            "rbleed bleed 0 1k" \
+            "xflagload clamping 0 cparasitic C=5f"
+    } else {
+        # clamp OTA's bias diode stands in for the clamp's load on IBCLAMP
+        lappend lines \
+            "xclampbias ibclamp ibclamp vstore vstore sg13_lv_pmos w=1u l=4u" \
+            "xpgload pgood 0 cparasitic C=20f"
+    }
     return [join $lines \n]
 }
 
-# Control block for one code: the up ramp alone, or up and down
-proc trim::control {code stop {step 2u}} {
-    variable top_time
-    variable low_time
+# Control block for one code: the up ramp alone, which stops at PGOOD's
+# rise, or up and down, which stops once PGOOD has fallen after the top of
+# the ramp. saves and measures add vectors and control lines to the run.
+proc trim::control {code stop {step 2u} {saves {}} {measures {}} {levels {}}} {
     variable level
+    set profile [profile $levels]
+    dict with profile {}
     set tstop [dict get [dict create rise $top_time both $low_time] $stop]
     set lines [list ".control" "alterparam code=$code" "reset" \
-        "save v(vstore) v(pgood)" "tran 1u $tstop 0 $step uic" \
+        "save v(vstore) v(pgood) $saves"]
+    # each stop lies well past the crossing that the measures read
+    if {$stop eq "rise"} {
+        lappend lines "stop when v(pgood) > [format %.2f [expr {$level + 0.3}]]"
+    } else {
+        lappend lines "stop when time > $top_time when v(pgood) <\
+            [format %.2f [expr {$level - 0.35}]]"
+    }
+    lappend lines "tran 1u $tstop 0 $step uic" \
         "meas tran pgood_max max v(pgood)" \
         "if pgood_max > $level" \
-        "meas tran time_rise when v(pgood)=$level rise=1" \
-        "meas tran vstore_rise find v(vstore) at=time_rise" \
+        "meas tran vstore_rise find v(vstore) when v(pgood)=$level rise=1" \
         "echo \"@@ rise_v \$&vstore_rise\"" \
-        "end"]
+        "end"
     if {$stop eq "both"} {
         lappend lines \
-            "meas tran pgood_end find v(pgood) at=$tstop" \
-            "if pgood_end < $level" \
-            "meas tran time_fall when v(pgood)=$level fall=1" \
-            "meas tran vstore_fall find v(vstore) at=time_fall" \
+            "let pgood_end = v(pgood)\[length(v(pgood)) - 1\]" \
+            "if pgood_max > $level & pgood_end < $level" \
+            "meas tran vstore_fall find v(vstore) when v(pgood)=$level fall=1" \
             "echo \"@@ fall_v \$&vstore_fall\"" \
             "end"
     }
-    lappend lines ".endc" ".end"
+    lappend lines {*}$measures ".endc" ".end"
     return [join $lines \n]
 }
 
 # Rising threshold of one code, or "none" when PGOOD did not rise by the top
 # of the ramp
-proc trim::rise {header netlist dir code} {
-    set figures [simulate $dir rise_$code [deck $header $netlist] [list control $code rise]]
+proc trim::rise {header netlist dir code {levels {}}} {
+    set figures [simulate $dir rise_$code [deck $header $netlist standin $levels] \
+        [list rise_control $code $levels]]
     if {[dict exists $figures rise_v]} {
         return [dict get $figures rise_v]
     }
     return none
+}
+
+proc trim::rise_control {code levels step} {
+    control $code rise $step {} {} $levels
 }
 
 # Divider and reference levels of one code on the hold before the ramps

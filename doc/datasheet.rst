@@ -31,7 +31,7 @@ The block diagram below shows the signal path and the shared divider.
                  MATCH[2:0]                       |   [MCL hv NMOS] <-- clamp OTA <-- TAP_CLAMP, VREF
                                                   |      BLEED --> sink    CLAMPING <-- level comparator
                  divider (rhigh + MIM, TRIM[3:0] at the top) -- TAP_FALL, TAP_RISE -- comparator -- PGOOD
-                                                  |        reference (VREF, bias, BGOOD)      PD --+
+                                                  |        reference (VREF, bias, READY)      PD --+
 
 2. Pins
 =======
@@ -41,7 +41,7 @@ The macro's pins are listed in the following table.
 ==========  =========  ==========================================================
 Pin         Direction  Function
 ==========  =========  ==========================================================
-RFP, RFN    in         balanced 50 Ohm RF port, 2.40 to 2.50 GHz, -20 to -5 dBm
+RFP, RFN    in         balanced 50 Ohm RF port, 2.40 to 2.50 GHz, -20 to -5 dBm, no DC path to VSS
 VSTORE      inout      rectifier output and supply of every block, 1 nF to 1 uF
 VOUT        out        switched output, rated into 100 kOhm in parallel with 20 pF
 PGOOD       out        rises at 1.1 V, falls at 0.95 V, low while PD is high
@@ -49,12 +49,27 @@ PD          in         power down, high active, static
 TRIM[3:0]   in         threshold trim, static, code 8 is mid-scale
 MATCH[2:0]  in         shunt bank code, static or driven by the search logic
 BLEED       in         switches a sink of about 20 uA onto VSTORE while high
-CLAMPING    out        high above a level 12 to 31 mV below the clamp's, low with PD
+CLAMPING    out        high above a level 12 to 31 mV below the clamp's (sign-off corners), low with PD
 VSS                    ground and substrate
 ==========  =========  ==========================================================
 
 Static inputs are tied to VSTORE or VSS. They read low while VSTORE is below
 about 0.5 V, so the bank is open and VOUT is off during a cold start.
+
+The first rectifier stage is DC-coupled to RFP and RFN, so the port must
+have no DC path to VSS. The pins are driven through DC blocks (10 pF on each
+pin in the characterisation) or from a floating balun winding, and a centre
+tap tied to VSS is outside the characterised conditions.
+
+PGOOD can rise only once the reference has settled. A timer started by the
+reference's bias-good enables the comparator about 10 us (fast_hot), 40 us
+(tt) and 80 us (slow_cold) later. On 1 nF the clamp's edge booster holds
+the store's rise to about 1 mV/us (slow_cold) to a few mV/us (fast_hot)
+from bias-good on, so the timer ends well before the store reaches 1.1 V.
+On that rise PGOOD's first rise lies up to about 40 mV above the slow-ramp
+threshold at fast_hot (``first_rise`` rows of section 4). Where a large feed
+outruns the booster, PGOOD's first rise comes when the timer ends, above
+1.1 V.
 
 3. Operating conditions
 =======================
@@ -70,7 +85,8 @@ Temperature                    0 to 70 C
 Storage capacitor on VSTORE    1 nF to 1 uF
 Load on VOUT                   down to 100 kOhm in parallel with 20 pF
 Coil                           the pi model of section 1, Q of 10 or more
-Search logic clock             0.5 to 2 MHz, 1 MHz nominal
+RF port DC path                none to VSS, DC blocks or a floating winding
+Search logic clock             1 MHz (section 7)
 =============================  ===================================
 
 Process corners are tt at 27 C, ss at 0 C with worst-case passives
@@ -118,7 +134,8 @@ The match code is chosen first, with the store held by the tester:
 The threshold code is chosen with RF off:
 
 1. Tie PD low and MATCH to its chosen code. Drive VSTORE through 0.1 Ohm from
-   0 V to 0.95 V, hold it for 0.6 ms, then ramp it at 30 mV/ms to 1.25 V.
+   0 V to 0.95 V in 20 us and hold it there until 0.6 ms, then ramp it at
+   300 mV/ms to 1.03 V and on at 30 mV/ms to 1.25 V.
 2. With TRIM at code 8, record VSTORE where PGOOD rises through half of
    VSTORE.
 3. Take the code ``8 + round((1.100 V - Vrise) / 21.3 mV)``, limited to 0 to
@@ -127,11 +144,13 @@ The threshold code is chosen with RF off:
 4. Keep the code whose rising threshold lies closest to 1.100 V. A tie keeps
    the lower code. Where PGOOD does not rise by 1.25 V, the code counts as
    above the target.
-5. Ramp down from 1.25 V at 30 mV/ms and check that PGOOD falls at least
-   100 mV below its rise.
+5. Ramp down from 1.25 V at 300 mV/ms to 1.08 V and on at 30 mV/ms, and
+   check that PGOOD falls at least 100 mV below its rise.
 
-The ramp lags the divider by about 50 us, so a faster ramp moves both
-thresholds outwards by its slope times 50 us. The benches of section 4 trim
+The divider lags a ramp by about 50 us, so a faster ramp moves both
+thresholds outwards by its slope times 50 us. The fast segments end 20 mV or
+more before any threshold that the ramps read, by which point their lag has
+decayed. The benches of section 4 trim
 in the same way (``benches/lib/trim.tcl``) on every mismatch sample at 27 C
 and then measure at the corner's temperature.
 
@@ -160,9 +179,11 @@ Its bench, reset test and flow give the rows ``logic_bench``,
 of the kit's library with a 5 % derate on a 10 MHz clock, five times the
 fastest CLK, and its routed block holds about 610 cells.
 
-The search keeps PGOOD and VOUT up on 1 nF and 1 uF with no load and at the
-rated 100 kOhm load, where four codes give less current than the load and
-never recover. It works while the excess current at the clamp level lies
+At the 1 MHz clock of its bench the search keeps PGOOD and VOUT up on 1 nF
+and 1 uF with no load and at the rated 100 kOhm load, where four codes give
+less current than the load and never recover. Only 1 MHz was run. A trial's
+dip grows as 1/fclk (``doc/match_search.rst`` section 5), so below 1 MHz
+PGOOD can fall on 1 nF at the rated load. It works while the excess current at the clamp level lies
 between about 3 uA and the bleed current, and keeps MATCH_PIN outside that
 range.
 
@@ -187,7 +208,9 @@ whose available power and frequency are parameters. It reads as follows:
   rises faster than ``s_edge``.
 - PGOOD is a continuous state that selects its own threshold: the rise
   ``v_rise_mid + v_step * (TRIM - 8)`` and the fall ``fall_ratio`` times
-  the rise. The switch is ``r_on`` while PGOOD is high and PD low.
+  the rise. It carries no READY delay, which matters only where the store
+  rises faster than the booster holds it. The switch is ``r_on`` while
+  PGOOD is high and PD low.
 - BLEED switches ``r_bleed`` onto VSTORE, and CLAMPING is high above a level
   ``dv_flag`` below the clamp's.
 

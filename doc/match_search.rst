@@ -15,14 +15,15 @@ and tied on the MATCH_PIN[2:0] inputs. The search logic
 both high, it tries every bank code and keeps the one under which the store
 recovers fastest from a bleed. The logic sits in the PMIC's always-on domain
 at the VSTORE level, is clocked by CLK from the PMIC's always-on oscillator
-(1 MHz nominal, 0.5 to 2 MHz) and is reset while bias-good (BGOOD) is low.
+at 1 MHz, the only clock that its bench runs (a slower clock deepens each
+trial's dip, section 5), and is reset while BGOOD is low.
 
 Each trial measures the rectifier's excess current at the clamp level. While
 the clamp holds the store, MCL sinks the excess of the rectifier's current
 over the load, ``Iex = Irect(code) - Iload``. The clamp's BLEED input
 switches a sink of about 20 uA onto VSTORE, and its CLAMPING flag is high
-while VSTORE lies above a level about 15 mV below the clamp's (a comparator
-on TAP_CLAMP against VREF). A flag taken from MCL's current would not serve:
+while VSTORE lies above a level 12 to 31 mV below the clamp's at the
+sign-off corners (a comparator on TAP_CLAMP against VREF). A flag taken from MCL's current would not serve:
 the clamp's edge booster turns MCL on whenever the store rises faster than
 about 2 mV/us, so on 1 nF such a flag reads high while the store is still
 well below the clamp level, and a trial started there loses PGOOD.
@@ -63,7 +64,7 @@ The pins of the logic are listed in the following table.
 Pin             Direction  Function
 ==============  =========  ================================================
 CLK             in         always-on clock, 1 MHz nominal
-BGOOD           in         bias-good of the macro, low resets the logic
+BGOOD           in         power-good of the always-on domain, low resets the logic
 AUTO            in         enables the search, asynchronous
 PGOOD           in         PGOOD of the macro, asynchronous
 CLAMPING        in         clamping flag of the clamp, asynchronous
@@ -73,8 +74,10 @@ BLEED           out        bleed request to the clamp
 DONE            out        high once a search has ended
 ==============  =========  ================================================
 
-AUTO, PGOOD and CLAMPING pass two flip-flops each, reset to low. BGOOD
-resets every register at once and is released through two flip-flops, so
+The macro brings out no bias-good of its own, so BGOOD comes from the
+PMIC's always-on domain, its power-on reset or supply-good, and must stay
+low until that domain's supply and CLK are up. AUTO, PGOOD and CLAMPING
+pass two flip-flops each, reset to low. BGOOD resets every register at once and is released through two flip-flops, so
 BLEED is low and MATCH equals MATCH_PIN during reset without a clock.
 
 3. Sequence
@@ -138,7 +141,10 @@ bounds that time by the best sum, and MATCH_PIN is tried first so that the
 best sum is set by a good code. A poor code at the rated 100 kOhm load
 (deficit about 10 uA) over a best sum of 16 cycles costs another 160 mV, so
 the store stays above PGOOD's fall of 0.95 V from a clamp level near 1.2 V.
-BLEED is released within three cycles of PGOOD's fall. On 1 uF the same
+BLEED is released within three cycles of PGOOD's fall. The dip and the
+poor code's cost both scale as 1/fclk, so at 0.5 MHz they double and the
+store can fall below PGOOD's fall on 1 nF at the rated load. The search is
+characterised at 1 MHz only. On 1 uF the same
 charge moves the store by 0.1 mV, and the bleed before the flag falls takes
 a few hundred cycles. The counters are sized as follows: BLEED_MAX 12 bits,
 the trial count 6 bits, the sum 8 bits.

@@ -19,7 +19,7 @@ runs from VSTORE, so the macro has no supply pin.
                  MATCH[2:0]                    │    [MCL hv NMOS] <── clamp_ota <── TAP_CLAMP, VREF
                                                │    BLEED ──> sink     CLAMPING <── level comparator
                  divider (rhigh + MIM, TRIM[3:0] at the top) ── TAP_FALL, TAP_RISE ── comparator ── PGOOD
-                                               │        vref (VREF, bias, BGOOD)           PD ──┘
+                                               │        vref (VREF, bias, BGOOD, READY)    PD ──┘
 ```
 
 ## 2. Pins
@@ -28,7 +28,7 @@ The macro's pins are listed in the following table.
 
 | Pin        | Direction | Function                                                      |
 |------------|-----------|---------------------------------------------------------------|
-| RFP, RFN   | in        | balanced 50 Ohm RF port, 2.40 to 2.50 GHz, -20 to -5 dBm      |
+| RFP, RFN   | in        | balanced 50 Ohm RF port, 2.40 to 2.50 GHz, -20 to -5 dBm, no DC path to VSS |
 | VSTORE     | inout     | rectifier output and supply of every block, 1 nF to 1 uF      |
 | VOUT       | out       | switched output, rated into 100 kOhm in parallel with 20 pF   |
 | PGOOD      | out       | rises at 1.1 V, falls at 0.95 V, low while PD is high         |
@@ -36,7 +36,7 @@ The macro's pins are listed in the following table.
 | TRIM[3:0]  | in        | threshold trim, static, code 8 is mid-scale                   |
 | MATCH[2:0] | in        | shunt bank code, static                                       |
 | BLEED      | in        | bleed request, sinks about 20 uA from VSTORE while high       |
-| CLAMPING   | out       | high above a level 12 to 31 mV below the clamp's, low with PD |
+| CLAMPING   | out       | high above a level 12 to 31 mV below the clamp's (sign-off corners), low with PD |
 | VSS        |           | ground and substrate                                          |
 
 Static inputs are tied to VSTORE or VSS. BLEED and CLAMPING serve the

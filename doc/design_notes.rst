@@ -1408,7 +1408,8 @@ RFN run on TopMetal1 at the two edges.
    Figure 2. Drawn match bank (``build/layout/capbank.gds``).
 
 ``make build`` draws both layouts, measures LU.b and the wide-metal
-spacings on them with ``layout/rules.py``, extracts them and writes the
+spacings on them with ``layout/rules.py`` (a notch within one shape counts
+as a space when one of its sides is wide), extracts them and writes the
 netlists that the benches simulate (5.10). ``signoff/core.toml`` runs the
 kit's DRC on both layouts, compares each with its schematic, extracts its
 capacitances and plants the crossed-drain fault, and ``signoff/rivwake.toml``

@@ -377,8 +377,9 @@ proc left_cap {name size y_row y_net} {
     device cap_cmim $name $x $y_row [cap_params $size]
     rect_paint metal6 [expr {-$rf_x}] [expr {$y_row - 1.0}] $x [expr {$y_row + 1.0}]
     stack -12.0 $y_net metal3 metal5
-    rect_paint metal5 [expr {$x - 1.0}] [expr {$y_net - 1.0}] -12.0 [expr {$y_net + 1.0}]
-    rect_paint metal5 [expr {$x - 1.0}] [expr {$y_net - 1.0}] [expr {$x + 1.0}] $y_row
+    # one block from the net's strip up to the plate: a strip and a post
+    # would leave a Metal5 notch beside the plate (M5.e on the 4.8 um unit)
+    rect_paint metal5 [expr {$x - 1.0}] [expr {$y_net - 1.0}] -12.0 $y_row
 }
 
 # Right cap: top plate on the net at y_net (TopMetal1), bottom plate on RFN

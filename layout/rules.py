@@ -125,7 +125,8 @@ def worst_tie_distance(layout, top, resolution_um=0.01, limit_um=200.0):
 def smallest_space(layout, top, layer, wider, run, search):
     """Smallest space in um between a line wider than 'wider' and any shape
     on the same layer over a parallel run above 'run', searched up to
-    'search'; None where nothing lies that close."""
+    'search'; None where nothing lies that close. A notch counts as a space:
+    two parts of one shape facing each other, one of them wide."""
     metal = region(layout, top, layer)
     if metal.is_empty():
         return None
@@ -134,10 +135,19 @@ def smallest_space(layout, top, layer, wider, run, search):
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return None
+    limit = micron(layout, search)
+    min_run = micron(layout, run) + 1
+    # between separate shapes: the two-layer check sees no notch
     pairs = metal.separation_check(
-        wide, micron(layout, search), False, db.Region.Projection, None,
-        micron(layout, run) + 1, None)
+        wide, limit, False, db.Region.Projection, None, min_run, None)
     distances = [pair.distance() for pair in pairs.each()]
+    # within one shape: a notch whose side lies on the wide part's edge
+    wide_edges = wide.edges()
+    notches = metal.notch_check(limit, False, db.Region.Projection, None, min_run, None)
+    for pair in notches.each():
+        sides = db.Edges([pair.first, pair.second])
+        if not (sides & wide_edges).is_empty():
+            distances.append(pair.distance())
     if not distances:
         return None
     return min(distances) * layout.dbu

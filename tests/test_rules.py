@@ -38,6 +38,7 @@ def ptap(x1, x2):
 
 METAL1 = (8, 0)
 METAL2 = (10, 0)
+METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
 
 
@@ -126,6 +127,39 @@ class WideSpacing(Folder):
         short = self.space(self.wide_and_thin(METAL1, 12.0, 0.5, 8), "Metal1", 10.0)
         self.assertAlmostEqual(found, 0.5, delta=0.001)
         self.assertIsNone(short)
+
+    def joined(self, layer, width, gap, run, post=1.0):
+        """Two lines of one width joined by a post at the left: the space
+        between them beside the post is a notch of one shape"""
+        return [(layer, 0, 0, post + run, width),
+                (layer, 0, width, post, width + gap),
+                (layer, 0, width + gap, post + run, 2 * width + gap)]
+
+    def test_notch_of_one_shape_is_read(self):
+        found = self.space(self.joined(METAL5, 2.0, 0.22, 2.0), "Metal5", 0.39)
+        self.assertAlmostEqual(found, 0.22, delta=0.001)
+
+    def test_notch_violation(self):
+        lines, failed = rules.report(self.measure(self.joined(METAL5, 2.0, 0.22, 2.0)))
+        self.assertTrue(failed)
+        self.assertTrue(any(line.startswith("Metal5 wider than 0.39")
+                            and "0.220 um (at least 0.24), violated" in line for line in lines))
+
+    def test_short_notch_is_not_counted(self):
+        self.assertIsNone(self.space(self.joined(METAL5, 2.0, 0.22, 0.8), "Metal5", 0.39))
+
+    def test_notch_between_thin_arms_is_not_counted(self):
+        self.assertIsNone(self.space(self.joined(METAL1, 0.25, 0.19, 5.0, post=0.25),
+                                     "Metal1", 0.30))
+
+    def test_smallest_of_notch_and_space_in_either_order(self):
+        for notch, space in ((0.26, 0.25), (0.25, 0.26)):
+            shapes = self.joined(METAL1, 1.0, notch, 5.0)
+            shapes.append((METAL1, 0, 2.0 + notch + space, 6.0, 2.0 + notch + space + 0.2))
+            found = self.space(shapes, "Metal1", 0.30)
+            self.assertAlmostEqual(found, 0.25, delta=0.001)
+            found = self.space(list(reversed(shapes)), "Metal1", 0.30)
+            self.assertAlmostEqual(found, 0.25, delta=0.001)
 
     def test_topmetal2(self):
         found = self.space(self.wide_and_thin(TOPMETAL2, 6.0, 4.0, 60, thin=2.0), "TopMetal2", 5.0)

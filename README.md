@@ -98,7 +98,8 @@ The two commands below do all the set-up.
 
 `make build` draws the rectifier and the match bank in Magic
 (`layout/core.tcl`) into `build/layout/`, runs the project's own LU.b and
-wide-metal spacing measurement (`layout/rules.py`) on both layouts, extracts
+wide-metal spacing measurement (`layout/rules.py`, notches within one shape
+included) on both layouts, extracts
 them with `signoff extract` and writes the netlists that the benches
 simulate (`layout/merge_devices.tcl` drops the dummies whose pins share one
 net and folds equal fingers into `m`). `signoff/core.toml` runs the kit's
